@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# netlist.py   cell netlists from the sizing record
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import jinja2
+
+from temsa.record import ROOT, load_kit
+
+TEMPLATES = ROOT / "cells" / "templates"
+BENCH_TEMPLATES = ROOT / "benches" / "templates"
+CELLS = ("bitcell_8t",)
+BENCHES = ("short", "sharing")
+
+
+def _number(value):
+    return f"{value:.4g}"
+
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader([str(TEMPLATES), str(BENCH_TEMPLATES)]),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(record, cell):
+    devices = {
+        name: {"model": record.model(name), "w": _number(device.w), "l": _number(device.l)}
+        for name, device in record.devices.items()
+    }
+    template = _environment().get_template(f"{cell}.spice.j2")
+    return template.render(m=devices, record_name=f"sizing/{record.path.name}")
+
+
+def render_bench(record, bench):
+    template = _environment().get_template(f"{bench}.sp.j2")
+    return template.render(ratio=f"{record.vdd_cim_ratio:.4g}", record_name=f"sizing/{record.path.name}")
+
+
+def _write(texts):
+    written = []
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def write_cells(kit_name, folder=None):
+    record = load_kit(kit_name)
+    folder = Path(folder) if folder else ROOT / "cells" / kit_name
+    # render all before writing any, so a bad record leaves no partial set
+    texts = {folder / f"{cell}.spice": render(record, cell) for cell in CELLS}
+    return _write(texts)
+
+
+def write_benches(kit_name, folder=None):
+    record = load_kit(kit_name)
+    folder = Path(folder) if folder else ROOT / "benches" / kit_name
+    texts = {folder / f"{bench}.sp": render_bench(record, bench) for bench in BENCHES}
+    return _write(texts)

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# record.py   sizing record reader
+# ----------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from temsa.kits import get_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Device types of the 8T cell, names as in Fig. 3(b) of the reference paper
+DEVICE_TYPES = {
+    "M1": "nfet", "M2": "pfet", "M3": "nfet", "M4": "pfet",
+    "M5": "nfet", "M6": "nfet", "M7": "nfet", "M8": "nfet",
+}
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class SizingRecord:
+    kit: object
+    vdd: float
+    vdd_cim_ratio: float
+    origin: str
+    devices: dict
+    path: Path
+
+    @property
+    def vdd_cim(self):
+        return self.vdd * self.vdd_cim_ratio
+
+    def model(self, device):
+        return self.kit.nfet if self.devices[device].type == "nfet" else self.kit.pfet
+
+
+def record_path(kit_name):
+    get_kit(kit_name)
+    return ROOT / "sizing" / f"{kit_name}.toml"
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{where}: '{key}' must be a number, got {value!r}")
+    return float(value)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: sizing record not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: not valid TOML ({error})") from None
+
+    kit = get_kit(data.get("kit"))
+    vdd = _number(data, "vdd", path)
+    if abs(vdd - kit.vdd) > 1e-9:
+        raise RecordError(f"{path}: vdd {vdd} is not the nominal {kit.vdd} V of {kit.name}")
+    ratio = _number(data, "vdd_cim_ratio", path)
+    if not 0.2 <= ratio <= 1.0:
+        raise RecordError(f"{path}: vdd_cim_ratio {ratio} lies outside 0.2 to 1.0")
+
+    # devices
+    table = data.get("device")
+    if not isinstance(table, dict):
+        raise RecordError(f"{path}: no [device.*] tables")
+    extra = sorted(set(table) - set(DEVICE_TYPES))
+    if extra:
+        raise RecordError(f"{path}: unknown devices {', '.join(extra)}")
+    devices = {}
+    for name, kind in DEVICE_TYPES.items():
+        entry = table.get(name)
+        where = f"{path} [device.{name}]"
+        if not isinstance(entry, dict):
+            raise RecordError(f"{where}: missing")
+        if entry.get("type") != kind:
+            raise RecordError(f"{where}: type must be '{kind}', got {entry.get('type')!r}")
+        width = _number(entry, "w", where)
+        length = _number(entry, "l", where)
+        if width < kit.min_width - 1e-9 or length < kit.min_length - 1e-9:
+            raise RecordError(
+                f"{where}: {width}/{length} is under the minimum "
+                f"{kit.min_width}/{kit.min_length} of {kit.name}")
+        devices[name] = Device(name, kind, width, length)
+
+    return SizingRecord(kit, vdd, ratio, str(data.get("origin", "")), devices, path)
+
+
+def load_kit(kit_name):
+    return load(record_path(kit_name))

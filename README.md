@@ -1,0 +1,48 @@
+# TEMSA
+
+TEMSA (Two-kit Equal-Margin Sizing Assistant) is a Python package that sizes decoupled-read SRAM cells, following the method of Comparative BTI Reliability Analysis of SRAM Cell Designs in Nano-Scale CMOS Technology (Section III). The 6T cell is judged at nominal supply, and the 8T and 10T core supplies are lowered until their hold SNM equals the 6T read SNM. The sizing is proven on a compute-in-memory column of sixteen 8T cells, laid out and signed off on SKY130 and, later, on SG13G2.
+
+The first block, the SKY130 8T bitcell, is built from its sizing record (sizing/sky130.toml) into a netlist, a bench and a layout. The rest of the column is not built yet, and signoff/pending lists every open item.
+
+## 1. Tools
+
+The project needs the tools below on PATH. They are not installed by pip.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off command (drc, lvs, pex and the specification rows) |
+| ngspice | bench simulation |
+| magic, netgen | extraction and LVS, called by signoff |
+| klayout | DRC, called by signoff |
+
+The process kits are read from `$PDK_ROOT` (sky130A). Only `signoff run` ending in the line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which is not a sign-off.
+
+## 2. Set-up
+
+The Python packages are numpy, scipy, optuna, jinja2, klayout and, for the tests, pytest. All of them are taken from PyPI.
+
+To build every netlist and layout and run sign-off on a fresh machine:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make signoff
+
+To run the tests on a fresh machine:
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -q
+
+CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts and runs `signoff run signoff/cim_column_sky130.toml`.
+
+## 3. Layout of the repository
+
+The folders are used as follows.
+
+| path | contents |
+|---|---|
+| sizing/ | sizing records, one per kit |
+| temsa/ | measurements, record reader, netlist writer and layout generators |
+| cells/ | cell templates, the generator and the generated netlists per kit |
+| benches/ | bench templates, generated benches per kit and their post scripts |
+| signoff/ | sign-off configurations, locked limits and the open items |
+| tests/ | pytest tests, tests/cases for inputs written here |
+| doc/ | design notes and the review table |
+
+Generated netlists and benches are committed, and CI fails when they differ from a fresh run of the generator. Layouts go to build/gds and are never committed.
