@@ -4,6 +4,9 @@
 PYTHON ?= python3
 KITS   := sky130
 
+# one thread per ngspice run
+export OMP_NUM_THREADS = 1
+
 .PHONY: all cells layout signoff test clean
 
 all: cells layout
