@@ -5,11 +5,12 @@ from pathlib import Path
 
 import jinja2
 
-from temsa.record import ROOT, load_kit
+from temsa.record import ROOT, RecordError, load_kit
 
 TEMPLATES = ROOT / "cells" / "templates"
 BENCH_TEMPLATES = ROOT / "benches" / "templates"
-CELLS = ("bitcell_8t",)
+CELLS = ("bitcell_6t", "bitcell_8t", "bitcell_10t")
+NEEDS = {"bitcell_10t": ("M9", "M10")}
 BENCHES = ("short", "sharing")
 
 
@@ -26,6 +27,9 @@ def _environment():
 
 
 def render(record, cell):
+    missing = [name for name in NEEDS.get(cell, ()) if name not in record.devices]
+    if missing:
+        raise RecordError(f"{record.path}: {cell} needs [device.{missing[0]}]")
     devices = {
         name: {"model": record.model(name), "w": _number(device.w), "l": _number(device.l)}
         for name, device in record.devices.items()

@@ -9,11 +9,14 @@ from temsa.kits import get_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Device types of the 8T cell, names as in Fig. 3(b) of the reference paper
+# Device types, names as in Fig. 3 of the reference paper. M9 and M10 belong
+# to the 10T read buffer only.
 DEVICE_TYPES = {
     "M1": "nfet", "M2": "pfet", "M3": "nfet", "M4": "pfet",
     "M5": "nfet", "M6": "nfet", "M7": "nfet", "M8": "nfet",
+    "M9": "nfet", "M10": "pfet",
 }
+OPTIONAL = ("M9", "M10")
 
 
 class RecordError(ValueError):
@@ -85,6 +88,8 @@ def load(path):
     for name, kind in DEVICE_TYPES.items():
         entry = table.get(name)
         where = f"{path} [device.{name}]"
+        if entry is None and name in OPTIONAL:
+            continue
         if not isinstance(entry, dict):
             raise RecordError(f"{where}: missing")
         if entry.get("type") != kind:

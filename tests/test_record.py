@@ -38,7 +38,7 @@ GARBLES = {
 def test_real_record_loads():
     record = load_kit("sky130")
     assert record.vdd == get_kit("sky130").vdd
-    assert sorted(record.devices) == [f"M{index}" for index in range(1, 9)]
+    assert set(record.devices) == {f"M{index}" for index in range(1, 11)}
 
 
 @pytest.mark.parametrize("old, new", GARBLES.values(), ids=GARBLES.keys())
@@ -74,7 +74,7 @@ def test_garbled_record_writes_nothing(tmp_path, monkeypatch, old, new):
 def test_good_record_writes_cell(tmp_path):
     folder = tmp_path / "out"
     written = write_cells("sky130", folder)
-    assert [path.name for path in written] == ["bitcell_8t.spice"]
+    assert [path.name for path in written] == ["bitcell_6t.spice", "bitcell_8t.spice", "bitcell_10t.spice"]
     assert (folder / "bitcell_8t.spice").is_file()
 
 
@@ -96,3 +96,15 @@ def test_bitcell_netlist():
         assert model == record.model(device.name)
         assert float(width) == pytest.approx(device.w, rel=1e-9)
         assert float(length) == pytest.approx(device.l, rel=1e-9)
+
+
+def test_ten_transistor_cell_needs_its_buffer(tmp_path):
+    text = record_path("sky130").read_text()
+    cut = text.index("[device.M9]")
+    path = tmp_path / "sky130.toml"
+    path.write_text(text[:cut])
+    record = load(path)
+    assert "M9" not in record.devices
+    render(record, "bitcell_8t")
+    with pytest.raises(RecordError, match="M9"):
+        render(record, "bitcell_10t")
