@@ -76,8 +76,10 @@ node passes vdd / 2. The lesser of the two write directions is reported. The
 figures are computed by ``temsa.snm`` and ``temsa.write_margin`` in the post
 script ``benches/short_post.py``.
 
-The sharing bench holds sixteen cells that store 0 on a floating 40 fF RBL
-precharged to vdd, raises every RWL, and reports the change of RBL.
+The sharing bench holds sixteen cells that store 0 on a 40 fF RBL, which is
+precharged to vdd through a switch that opens at 0.5 ns. Every RWL is pulsed
+from 1 ns to 4 ns, and the change of RBL is read at 5 ns, after the wordlines
+have fallen, as the column's comparator would see it.
 
 5. Results
 ==========
@@ -92,19 +94,24 @@ row              limit     worst   corner     state
 hold_snm         120 mV    440.7   sf_cold    met
 hold_snm_vs_6t   0 mV      44.9    fs_hot     met
 write_margin     200 mV    372.5   fs_hot     met
-zero_row_sharing +-4 mV    -30.1   ff_hot     unmet
+zero_row_sharing +-4 mV    -58.7   ff_hot     unmet
 ================ ========= ======= ========== =========
 
 The cell measures 14.48 um by 7.165 um (103.75 um2), set mostly by the 12 um
 channel of M7. Its wiring capacitance is 14.47 fF.
 
 The sharing row is a project row, not part of the specification. Charge
-sharing from the read port is gone (0.03 mV on the schematic at tt, against
-291 mV in a schematic design run of a copy of this bench with M7 and M8
-exchanged and the inner nodes started at 0 V, not committed), but the
-extracted cell has 0.065 fF of wiring from RWL to RBL, so sixteen rising read
-wordlines lift RBL by 23 to 30 mV. This has to be met in the column by
-compensating the wordline coupling, and the row stays open until then.
+sharing through the read port is gone, because M7 now sits on RBL. A design
+run of an earlier form of the bench (wordlines left high, RBL set by an
+initial condition, schematic, tt) gave 0.03 mV with the cell as drawn, and
+291 mV on a copy with M7 and M8 exchanged and the inner nodes started at 0 V
+(not committed). RBL still rises after the wordline pulse, by 10 to 59 mV on
+the extracted cell. Each wordline edge kicks the node between M7 and M8, and
+the kit's model carries that kick to RBL through the 20 um2 gate of the 12 um
+long M7. A one-cell schematic design run at fs_hot (2.5 fF, a sixteenth of the
+bitline) gave 159, 78, 17 and 2 mV for M7 lengths of 12, 4, 1 and 0.15 um, so
+the read port has to be resized in the refinement of M7 and M8, and the row
+stays open until then.
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
 hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.

@@ -91,12 +91,15 @@ the parts that exist allow.
    * - 1
      - An active row that stores 0 shares the charge of the node between M7
        and M8 with RBL when M8 sits on RBL, and is counted.
-     - Sixteen rows storing 0 on a 40 fF RBL at tt (schematic). With M8 on
-       RBL, RBL fell 291 mV. With M7 on RBL and M8 on VSS, as bitcell_8t is
-       now drawn, it fell 0.03 mV. The bench ``sharing`` keeps the case as
-       row zero_row_sharing of the project's configuration (within 4 mV, a
-       tenth of the least step).
-     - fixed in the cell; the column's pattern bench must also evaluate k
+     - Sixteen rows storing 0 on a 40 fF RBL at tt (schematic design run).
+       With M8 on RBL, RBL fell 291 mV. With M7 on RBL and M8 on VSS, as
+       bitcell_8t is now drawn, it fell 0.03 mV. The bench ``sharing`` keeps
+       the case as row zero_row_sharing of the project's configuration
+       (within 4 mV, a tenth of the least step), read after the wordline
+       pulse. On the extracted cell RBL rises 10 to 59 mV, carried by the
+       long channel of M7 (see the bitcell datasheet).
+     - charge sharing fixed in the cell; the row is unmet until the read
+       port is resized, and the column's pattern bench must also evaluate k
        and k + 1 with every zero row active (open)
    * - 2
      - Comparator kickback moves RBL twice as far as REFBL.
