@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^@([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b|failed|could not find|unknown (?:subckt|model|device)|singular matrix|"
                    r"timestep too small|no such vector", re.IGNORECASE)
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\n"
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,78 @@
+.. ----------------------------------------------------------------------------
+.. measurements_sky130.rst   cell measurements and their checks, SKY130
+.. ----------------------------------------------------------------------------
+
+===================================
+SKY130 cell measurements and checks
+===================================
+
+1. Measurements
+===============
+
+The cell figures of the Table I study are measured by ``temsa.measure`` in one
+ngspice process per call, with the models loaded once and every measurement
+of every cell and supply in one control block. Each measurement has its own
+copy of the cell and its own supply sources.
+
+=============== ==============================================================
+figure          definition
+=============== ==============================================================
+read SNM        butterfly with the read path on (WWL for the 6T, RWL for the
+                8T and 10T), supplies at the cell's supply
+hold SNM        butterfly with every wordline low
+write margin    noise on the low write bitline, ramped down from the supply
+                in 10 us from the old state, lesser of both directions
+access time     read wordline at 50 % to a 100 mV drop on a 40 fF bitline,
+                one cell discharging
+leakage power   supply power of one cell in hold, both states averaged
+=============== ==============================================================
+
+2. Checks
+=========
+
+Each kind of figure is compared at one point with a second simulation or a
+hand calculation by ``temsa.checks``. The figures below are those of the
+tests in ``tests/test_checks.py`` at tt and 27 C, with the 8T and 10T at
+1.37 V (VDD_cim of the sizing record) and the 6T at 1.80 V.
+
+================ ======================================== ======== =========== ===========
+figure           second figure                            cell     measured    second
+================ ======================================== ======== =========== ===========
+access time      C 0.1 V / I from the simulated current   6T       31.55 ps    27.71 ps
+access time      C 0.1 V / I from the simulated current   8T       7.32 ns     0.443 ns
+access time      C 0.1 V / I from the simulated current   10T      5.09 ns     0.521 ns
+leakage          sum of single-device runs                8T       12.354 pW   12.354 pW
+write margin     transient write one 10 mV step either    8T       399.2 mV    400.2 mV
+                 side
+hold SNM         Seevinck's method, noise at both inputs  8T       587.1 mV    587.4 mV
+================ ======================================== ======== =========== ===========
+
+The access-time check misses on the 8T and 10T, and the test stays in as a
+listed miss. When RWL turns M8 on, the node between M7 and M8 falls from about
+1 V, the channel of the 12 um long M7 fills partly from its drain, and RBL
+rises about 0.5 V above its precharge before it is discharged. The same
+channel charge lifts RBL in the sharing bench of the bitcell. The leakage
+check uses the same models as the measurement, so it mainly confirms the
+bookkeeping of terminals and states.
+
+3. First-order sizing
+=====================
+
+``python -m temsa.first_order --kit sky130`` extracts threshold, linear and
+saturation transconductance and subthreshold slope from DC sweeps of the kit's
+models at every corner, and gives beta, gamma, the read-port current and a
+start point with bounds for every width and length. Its output is kept in
+``doc/first_order_sky130.txt``. The predicted read current of M7 and M8 lies
+within 0.5 % of a direct simulation at every corner, and the model's read SNM
+rises by 47 mV per unit beta from beta 2 to 3 against 55 mV in simulation,
+both read from that output. The starts of M7's length and of the VDD_cim ratio
+are taken from the record, because the first-order model has no hold SNM.
+
+4. Table I
+==========
+
+``temsa table1 --kit sky130`` gives the comparison in the form of Table I of
+the reference paper, kept in ``doc/table1_sky130.rst``. At tt and 27 C the 8T
+reaches the 6T read SNM at 0.966 V, a ratio of 0.537. The VDD_cim of the
+sizing record is higher (0.76) because the bitcell rows must hold at all five
+corners, and fs_hot sets that floor.

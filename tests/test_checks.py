@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# test_checks.py   cell figures against hand calculations and second runs
+# ----------------------------------------------------------------------------
+import pytest
+
+from temsa import checks
+from temsa.checks import CheckError, compare
+from temsa.measure import hold_snm_scan, measure_cells
+from temsa.record import load_kit
+
+KIT, PROCESS, TEMP = "sky130", "tt", 27
+SUPPLY = 1.37
+
+
+@pytest.fixture(scope="module")
+def record():
+    return load_kit(KIT)
+
+
+@pytest.fixture(scope="module")
+def figures(record, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells_8t")
+    return measure_cells(record, PROCESS, TEMP, [("bitcell_8t", SUPPLY)], folder)[("bitcell_8t", SUPPLY)]
+
+
+# ---- Comparison ------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, passes", [(1.199, True), (1.201, False),
+                                              (0.801, True), (0.799, False)])
+def test_relative_limit(measured, passes):
+    if passes:
+        assert compare("x", measured, 1.0, 0.2, "s").ratio == pytest.approx(measured)
+    else:
+        with pytest.raises(CheckError, match="outside 20 %"):
+            compare("x", measured, 1.0, 0.2, "s")
+
+
+@pytest.mark.parametrize("measured, passes", [(0.5049, True), (0.5051, False), (0.4951, True),
+                                              (0.4949, False)])
+def test_absolute_limit(measured, passes):
+    if passes:
+        compare("x", measured, 0.5, 0.005, "V", absolute=True)
+    else:
+        with pytest.raises(CheckError, match="outside 0.005 V"):
+            compare("x", measured, 0.5, 0.005, "V", absolute=True)
+
+
+def test_zero_reference_fails():
+    with pytest.raises(CheckError, match="zero"):
+        compare("x", 1.0, 0.0, 0.2, "s")
+
+
+# ---- Pure parts of the checks ----------------------------------------------
+
+def test_ladder_split():
+    assert checks.written([0.0, 0.0, 0.1, 1.3, 1.37], SUPPLY) == 3
+
+
+@pytest.mark.parametrize("final, message", [
+    ([1.3, 1.3, 1.37], "lowest rung did not write"),
+    ([0.0, 0.0, 0.1], "highest rung wrote"),
+    ([0.0, 1.3, 0.0, 1.37], "writes again"),
+])
+def test_bad_ladder_fails(final, message):
+    with pytest.raises(CheckError, match=message):
+        checks.written(final, SUPPLY)
+
+
+def test_seevinck_flip():
+    noise = [0.0, 0.1, 0.2, 0.3, 0.4]
+    assert checks.seevinck_flip(noise, [1.37, 1.36, 1.3, 0.05, 0.0], SUPPLY, 1) == pytest.approx(0.25)
+    assert checks.seevinck_flip(noise, [0.0, 0.01, 1.2, 1.3, 1.37], SUPPLY, 0) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("node, message", [([0.0] * 5, "does not hold"), ([1.37] * 5, "survives")])
+def test_seevinck_flip_fails(node, message):
+    with pytest.raises(CheckError, match=message):
+        checks.seevinck_flip([0.0, 0.1, 0.2, 0.3, 0.4], node, SUPPLY, 1)
+
+
+def test_10t_boundary_counts_each_path_once(record):
+    # With Q high, RBL and VDDC leak into KEEP through the off M9 and M10 and
+    # on through M7 and the off M8. Only M9 and M10 leave the supply group.
+    devices = checks.cell_devices(record, "bitcell_10t")
+    levels = checks._node_levels("bitcell_10t", SUPPLY,
+                                 {"q": SUPPLY, "qb": 0.0, "tail": 0.03, "keep": 0.03})
+    names = {device[0] for device, _ in checks.boundary_devices(devices, levels, SUPPLY)}
+    assert {"M9", "M10", "M2", "M3", "M5"} <= names
+    assert "M8" not in names
+
+
+# ---- Against ngspice at one point ------------------------------------------
+
+@pytest.mark.xfail(strict=True, raises=CheckError, reason=(
+    "RBL rises by about 0.5 V when RWL turns M8 on, because the channel of the "
+    "12 um M7 fills from its drain as TAIL falls from about 1 V. The drop takes "
+    "7.3 ns against 0.44 ns from the read current."))
+def test_access_time_8t(figures):
+    checks.check_access_time(figures)
+
+
+def test_leakage_8t(record, figures, tmp_path):
+    result = checks.check_leakage(record, PROCESS, TEMP, figures, tmp_path)
+    assert result.measured == figures.leakage_power
+
+
+def test_write_margin_8t(record, figures, tmp_path):
+    result = checks.check_write_margin(record, PROCESS, TEMP, figures, tmp_path)
+    assert result.measured == figures.write_margin
+
+
+def test_hold_snm_8t(record, figures, tmp_path):
+    result = checks.check_hold_snm(record, PROCESS, TEMP, figures, tmp_path)
+    assert result.measured == figures.hold_snm
+
+
+def test_hold_scan_matches_cells(record, figures, tmp_path):
+    scan = hold_snm_scan(record, PROCESS, TEMP, ["bitcell_8t", "bitcell_6t"], [1.8, SUPPLY], tmp_path)
+    assert scan[("bitcell_8t", SUPPLY)] == pytest.approx(figures.hold_snm, abs=1e-6)
+    assert scan[("bitcell_6t", 1.8)] > scan[("bitcell_6t", SUPPLY)]
+
+
+def test_access_time_6t(record, tmp_path):
+    # The 6T has no such charge on its bitline, so the hand figure holds.
+    cells = measure_cells(record, PROCESS, TEMP, [("bitcell_6t", 1.8)], tmp_path)
+    result = checks.check_access_time(cells[("bitcell_6t", 1.8)])
+    assert 0.8 < result.ratio < 1.2
