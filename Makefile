@@ -33,7 +33,7 @@ doc:
 
 # ---- Tests -----------------------------------------------------------------
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 clean:
 	rm -rf build .pytest_cache

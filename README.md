@@ -32,7 +32,7 @@ To build every netlist and layout and run sign-off on a fresh machine:
 
 To run the tests on a fresh machine:
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -q
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -q -rx
 
 CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts and runs `signoff run signoff/cim_column_sky130.toml`.
 
