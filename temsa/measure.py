@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from temsa.netlist import CELLS, render
+from temsa.series import finite_series
 from temsa.snm import butterfly_snm
 from temsa.spice import model_header, run
 from temsa.spicedata import read_wrdata
@@ -80,15 +81,7 @@ class CellFigures:
 # ---- Pure computations -----------------------------------------------------
 
 def _series(values, label):
-    try:
-        array = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{label}: not a numeric array") from None
-    if array.ndim != 1 or array.size < 2:
-        raise MeasureError(f"{label}: needs a 1-D array of at least 2 points")
-    if not numpy.all(numpy.isfinite(array)):
-        raise MeasureError(f"{label}: holds NaN or inf")
-    return array
+    return finite_series(values, label, 2, MeasureError)
 
 
 def _supply(value):

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from temsa.series import finite_series
+
 MIN_POINTS    = 10
 RISE_ALLOWED  = 1e-3    # V, solver ripple tolerated on a falling curve
 ROOT_HALF     = numpy.sqrt(0.5)
@@ -25,19 +27,7 @@ class Butterfly:
 
 
 def _array(values, label):
-    if values is None:
-        raise SnmError(f"{label}: no data")
-    try:
-        array = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise SnmError(f"{label}: not a numeric array") from None
-    if array.ndim != 1:
-        raise SnmError(f"{label}: expected a 1-D array, got shape {array.shape}")
-    if array.size < MIN_POINTS:
-        raise SnmError(f"{label}: {array.size} points, at least {MIN_POINTS} are needed")
-    if not numpy.all(numpy.isfinite(array)):
-        raise SnmError(f"{label}: holds NaN or inf")
-    return array
+    return finite_series(values, label, MIN_POINTS, SnmError)
 
 
 def _transfer(forced, read, label):

@@ -6,6 +6,8 @@ import numbers
 
 import numpy
 
+from temsa.series import finite_series
+
 MIN_POINTS = 3
 
 
@@ -14,17 +16,7 @@ class WriteMarginError(ValueError):
 
 
 def _array(values, label):
-    if values is None:
-        raise WriteMarginError(f"{label}: no data")
-    try:
-        array = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise WriteMarginError(f"{label}: not a numeric array") from None
-    if array.ndim != 1 or array.size < MIN_POINTS:
-        raise WriteMarginError(f"{label}: needs a 1-D array of at least {MIN_POINTS} points")
-    if not numpy.all(numpy.isfinite(array)):
-        raise WriteMarginError(f"{label}: holds NaN or inf")
-    return array
+    return finite_series(values, label, MIN_POINTS, WriteMarginError)
 
 
 def write_margin(noise, node, vdd):
