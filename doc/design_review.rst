@@ -120,3 +120,32 @@ the parts that exist allow.
        corner of the locked file, and the worse reported as offset_mv.
      - not built yet, rule in the comparator_offset row of
        ``signoff/pending``
+
+3. Findings of the bitcell work
+===============================
+
+One finding came from the runs of the bitcell and the Table I study. It is not
+part of either review and has no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - finding
+     - case
+     - run and outcome
+     - state
+   * - B1
+     - The read pull-down M7 is long (12 um at 1.68 um wide) to hold the read
+       current at 3 to 10 uA with its gate at VDD_cim. When RWL turns M8 on,
+       the node between M7 and M8 falls, the channel of M7 fills partly from
+       its drain, and RBL is lifted.
+     - One stored-1 cell on a 40 fF bitline at tt, 27 C and 1.37 V lifts RBL
+       by about 0.5 V before it discharges it, so the access time is 7.3 ns
+       against 0.44 ns from the read current (``tests/test_checks.py``).
+       Sixteen stored-0 rows lift it by 10 to 59 mV after a wordline pulse
+       (sharing bench). With M8 on RBL instead, the same rows discharge it
+       by charge sharing (case 1). The lift scales with M7's gate area, but a
+       short M7 can no longer set the read current as R5 asks.
+     - open, listed in ``signoff/pending`` under the sharing row, the
+       access-time check and the sizing refinement
