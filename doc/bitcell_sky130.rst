@@ -44,7 +44,9 @@ netlist (``xdut.q``).
 3. Sizing
 =========
 
-The sizing is the first-order start of the column plan, not yet refined. The
+The sizing was written by the refinement (``python -m temsa.refine --kit
+sky130``, seed 130), which kept the first-order core and shortened M7; the run
+and its search are described in the document Sizing refinement on SKY130. The
 table gives the drawn sizes.
 
 ====== ====== ========= ==========================
@@ -53,16 +55,16 @@ device type   W / L, um function
 M1, M3 nfet   0.84/0.15 pull-down
 M2, M4 pfet   0.42/0.15 pull-up
 M5, M6 nfet   0.42/0.15 write access
-M7     nfet   1.68/12.0 read pull-down, sets the read current
+M7     nfet   1.68/9.79 read pull-down, sets the read current
 M8     nfet   0.42/0.15 read access switch
 ====== ====== ========= ==========================
 
-The VDD_cim ratio is 0.76. It was chosen from a schematic scan of the short
-bench at ratios 0.60 to 0.80 in steps of 0.04 at the five corners (a design
-run whose deck added an alterparam loop, not committed). fs_hot set the floor,
-with the hold SNM 9 mV over the 6T read SNM at 0.72, so 0.76 was taken. M7's
-length was set by a DC probe of M7 and M8 at that VDD_cim, which gave 9.2 uA
-at tt, 7.4 uA at ss_cold, 9.9 uA at ff_hot and 4.9 uA at fs_hot.
+The VDD_cim ratio is 0.725, so VDD_cim is 1.305 V at 1.80 V (1.368 V at the
+first-order ratio of 0.76). The refinement took the least ratio at which both
+hold SNM rows clear their limits by 10 mV at all five corners; fs_hot binds,
+with the hold SNM 13.6 mV over the 6T read SNM. M7's length then holds the
+read current of M7 and M8 at 9.64 uA at tt, 7.45 uA at ss_cold, 10.61 uA at
+ff_hot and 5.12 uA at fs_hot (schematic, from the same run).
 
 4. Measurements
 ===============
@@ -85,51 +87,56 @@ have fallen, as the column's comparator would see it.
 ==========
 
 The figures below are from ``signoff run signoff/cim_column_sky130.toml`` on
-the commit that added this document, on the netlist that Magic extracted from
+the tree of the commit that brought in the refined record, on the netlist that Magic extracted from
 the generated layout (parasitics "c"). The cell passes drc, lvs and pex.
 
 ================ ========= ======= ========== =========
 row              limit     worst   corner     state
 ================ ========= ======= ========== =========
-hold_snm         120 mV    440.7   sf_cold    met
-hold_snm_vs_6t   0 mV      44.9    fs_hot     met
-write_margin     200 mV    372.5   fs_hot     met
-zero_row_sharing +-4 mV    -58.7   ff_hot     unmet
+hold_snm         120 mV    421.7   sf_cold    met
+hold_snm_vs_6t   0 mV      13.6    fs_hot     met
+write_margin     200 mV    374.3   fs_hot     met
+zero_row_sharing +-4 mV    -55.1   ff_hot     unmet
 ================ ========= ======= ========== =========
 
-The cell measures 14.48 um by 7.165 um (103.75 um2), set mostly by the 12 um
-channel of M7. Its wiring capacitance is 14.47 fF.
+The cell measures 12.27 um by 7.165 um (87.91 um2), set mostly by the
+9.79 um channel of M7. Its wiring capacitance is 12.95 fF. Before the
+refinement (M7 12 um long, ratio 0.76), in the sign-off run on the commit
+before it, the cell measured 14.48 um by 7.165 um (103.75 um2), and the rows were 440.7 mV at sf_cold, 44.9 mV at fs_hot,
+372.5 mV at fs_hot and -58.7 mV at ff_hot.
 
 The sharing row is a project row, not part of the specification. Charge
 sharing through the read port is gone, because M7 now sits on RBL. A design
 run of an earlier form of the bench (wordlines left high, RBL set by an
 initial condition, schematic, tt) gave 0.03 mV with the cell as drawn, and
 291 mV on a copy with M7 and M8 exchanged and the inner nodes started at 0 V
-(not committed). RBL still rises after the wordline pulse, by 10 to 59 mV on
+(not committed). RBL still rises after the wordline pulse, by 9 to 55 mV on
 the extracted cell. Each wordline edge kicks the node between M7 and M8, and
-the kit's model carries that kick to RBL through the 20 um2 gate of the 12 um
-long M7. A one-cell schematic design run at fs_hot (2.5 fF, a sixteenth of the
-bitline) gave 159, 78, 17 and 2 mV for M7 lengths of 12, 4, 1 and 0.15 um, so
-the read port has to be resized in the refinement of M7 and M8, and the row
-stays open until then.
+the kit's model carries that kick to RBL through the 16 um2 gate of the
+9.79 um long M7. A one-cell schematic design run at fs_hot (2.5 fF, a
+sixteenth of the bitline, M7 at the first-order sizing) gave 159, 78, 17 and
+2 mV for M7 lengths of 12, 4, 1 and 0.15 um. The refinement shortened M7 as
+far as the read window allows at the least VDD_cim, and the row stays open
+(finding B1 of the review table).
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
-hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
+hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot. The core is the same
+as before the refinement, so the figure is the same.
 
 6. Bench time
 =============
 
 Each bench runs once per corner and loads the models once. The times below
 are wall-clock seconds of the extracted decks of the sign-off run above, each
-run again alone three times in one ngspice process with one thread, and the
-median taken.
+run again alone three times, one ngspice process with one thread per run, and
+the median taken. The machine was otherwise idle.
 
 ======== ======= =======
 corner   short   sharing
 ======== ======= =======
-tt       1.57    0.70
-ss_cold  1.55    0.68
-ff_hot   2.07    0.69
-sf_cold  2.09    0.71
-fs_hot   1.74    0.73
+tt       0.69    0.96
+ss_cold  0.73    1.08
+ff_hot   0.79    1.18
+sf_cold  0.65    0.98
+fs_hot   0.68    1.03
 ======== ======= =======

@@ -31,7 +31,9 @@ open item stands in ``signoff/pending``.
        vdd, hold SNM at VDD_cim, core frozen before the VDD_cim search
      - short bench (cells ``xrq`` and ``xrb`` at vdd, ``xhq`` and ``xhb`` at
        VDD_cim), row hold_snm_vs_6t at all five corners in ``signoff run``
-     - bench built and run; the frozen core of the refinement is open
+     - bench built and run; the refinement sizes the core first at 1.80 V
+       and varies only M7, M8 and the ratio after it
+       (``tests/test_refine.py``, the port step and the short search)
    * - R3
      - detector at 0.6 VDD, eight steps within VDD / 2
      - short bench rbl_step and the offset design check at the count-8
@@ -40,8 +42,10 @@ open item stands in ``signoff/pending``.
    * - R4
      - loop under 15 % of the window at ff_hot, M7 100 mV over threshold at
        ss_cold
-     - sizing refinement scores the ratio at every corner
-     - open, refinement not built
+     - sizing refinement scores the ratio at every corner and keeps M7
+       110 mV over threshold at ss_cold (579 mV in its run); the loop budget
+       at ff_hot waits for the column benches
+     - M7 part built; loop open, column not built
    * - R5
      - M7 at least four times the minimum width (1.68 um on SKY130)
      - sizing record; the narrow read pull-down fault against rbl_step, with
@@ -136,16 +140,23 @@ part of either review and has no fix yet.
      - run and outcome
      - state
    * - B1
-     - The read pull-down M7 is long (12 um at 1.68 um wide) to hold the read
+     - The read pull-down M7 is long (12 um at 1.68 um wide in the
+       first-order sizing, 9.79 um after the refinement) to hold the read
        current at 3 to 10 uA with its gate at VDD_cim. When RWL turns M8 on,
        the node between M7 and M8 falls, the channel of M7 fills partly from
        its drain, and RBL is lifted.
-     - One stored-1 cell on a 40 fF bitline at tt, 27 C and 1.37 V lifts RBL
-       by about 0.5 V before it discharges it, so the access time is 7.3 ns
-       against 0.44 ns from the read current (``tests/test_checks.py``).
-       Sixteen stored-0 rows lift it by 10 to 59 mV after a wordline pulse
-       (sharing bench). With M8 on RBL instead, the same rows discharge it
-       by charge sharing (case 1). The lift scales with M7's gate area, but a
-       short M7 can no longer set the read current as R5 asks.
-     - open, listed in ``signoff/pending`` under the sharing row, the
-       access-time check and the sizing refinement
+     - Three attempts are recorded. First, M7 was put on RBL and M8 on VSS,
+       which removed charge sharing (case 1) but left the kick. Second, the
+       sharing bench was given a switched precharge and a read after the
+       wordline pulse, as the comparator sees it: sixteen stored-0 rows lift
+       RBL by 10 to 59 mV on the extracted cell. Third, the refinement
+       shortened M7 to the least length that the read window allows at the
+       least VDD_cim: 9 to 55 mV (ff_hot worst), and one stored-1 cell on
+       40 fF at tt lifts RBL by 385 mV instead of 535 mV. At 1.305 V, tt and
+       27 C the access time is 5.9 ns against 0.43 ns from the read current
+       (``tests/test_checks.py``). The lift scales with M7's gate area, which
+       is least at the least width, and R5 fixes that width, so the plan as
+       it stands cannot close the row.
+     - open, listed in ``signoff/pending`` under the sharing row and the
+       access-time check; it needs a decision on the plan (bitline load,
+       VDD_cim, a keeper or the wordline timing)

@@ -6,6 +6,7 @@ import sys
 COMMANDS = {
     "table1": "temsa.table1",
     "first-order": "temsa.first_order",
+    "size": "temsa.refine",
 }
 
 

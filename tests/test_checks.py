@@ -9,7 +9,7 @@ from temsa.measure import hold_snm_scan, measure_cells
 from temsa.record import load_kit
 
 KIT, PROCESS, TEMP = "sky130", "tt", 27
-SUPPLY = 1.37
+SUPPLY = 1.37       # a supply for the pure parts, which run no ngspice
 
 
 @pytest.fixture(scope="module")
@@ -18,9 +18,15 @@ def record():
 
 
 @pytest.fixture(scope="module")
-def figures(record, tmp_path_factory):
+def cim(record):
+    """VDD_cim at tt from the sizing record, where the ngspice checks run."""
+    return round(record.vdd_cim_ratio * record.vdd, 3)
+
+
+@pytest.fixture(scope="module")
+def figures(record, cim, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells_8t")
-    return measure_cells(record, PROCESS, TEMP, [("bitcell_8t", SUPPLY)], folder)[("bitcell_8t", SUPPLY)]
+    return measure_cells(record, PROCESS, TEMP, [("bitcell_8t", cim)], folder)[("bitcell_8t", cim)]
 
 
 # ---- Comparison ------------------------------------------------------------
@@ -92,9 +98,9 @@ def test_10t_boundary_counts_each_path_once(record):
 # ---- Against ngspice at one point ------------------------------------------
 
 @pytest.mark.xfail(strict=True, raises=CheckError, reason=(
-    "RBL rises by about 0.5 V when RWL turns M8 on, because the channel of the "
-    "12 um M7 fills from its drain as TAIL falls from about 1 V. The drop takes "
-    "7.3 ns against 0.44 ns from the read current."))
+    "RBL rises by about 0.4 V when RWL turns M8 on, because the channel of the "
+    "9.79 um M7 fills from its drain as TAIL falls from about 1 V. At 1.305 V the "
+    "drop takes 5.9 ns against 0.43 ns from the read current."))
 def test_access_time_8t(figures):
     checks.check_access_time(figures)
 
@@ -114,10 +120,10 @@ def test_hold_snm_8t(record, figures, tmp_path):
     assert result.measured == figures.hold_snm
 
 
-def test_hold_scan_matches_cells(record, figures, tmp_path):
-    scan = hold_snm_scan(record, PROCESS, TEMP, ["bitcell_8t", "bitcell_6t"], [1.8, SUPPLY], tmp_path)
-    assert scan[("bitcell_8t", SUPPLY)] == pytest.approx(figures.hold_snm, abs=1e-6)
-    assert scan[("bitcell_6t", 1.8)] > scan[("bitcell_6t", SUPPLY)]
+def test_hold_scan_matches_cells(record, cim, figures, tmp_path):
+    scan = hold_snm_scan(record, PROCESS, TEMP, ["bitcell_8t", "bitcell_6t"], [1.8, cim], tmp_path)
+    assert scan[("bitcell_8t", cim)] == pytest.approx(figures.hold_snm, abs=1e-6)
+    assert scan[("bitcell_6t", 1.8)] > scan[("bitcell_6t", cim)]
 
 
 def test_access_time_6t(record, tmp_path):

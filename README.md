@@ -2,10 +2,13 @@
 
 TEMSA (Two-kit Equal-Margin Sizing Assistant) is a Python package that sizes decoupled-read SRAM cells, following the method of Comparative BTI Reliability Analysis of SRAM Cell Designs in Nano-Scale CMOS Technology (Section III). The 6T cell is judged at nominal supply, and the 8T and 10T core supplies are lowered until their hold SNM equals the 6T read SNM. The sizing is proven on a compute-in-memory column of sixteen 8T cells, laid out and signed off on SKY130 and, later, on SG13G2.
 
-The first block, the SKY130 8T bitcell, is built from its sizing record (sizing/sky130.toml) into a netlist, benches and a layout. The cell measurements, the first-order sizing and the Table I comparison run on SKY130:
+The first block, the SKY130 8T bitcell, is built from its sizing record (sizing/sky130.toml) into a netlist, benches and a layout. The cell measurements, the first-order sizing, the sizing refinement and the Table I comparison run on SKY130:
 
     python -m temsa.first_order --kit sky130
+    temsa size --kit sky130
     temsa table1 --kit sky130
+
+`temsa size` writes the sizing record; the committed record was written by it with seed 130, as the document Sizing refinement on SKY130 in doc/ describes. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation.
 
 `make doc` writes both outputs to doc/. The rest of the column is not built yet, and signoff/pending lists every open item.
 
