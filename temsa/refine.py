@@ -358,7 +358,11 @@ class CornerProcess:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         start = from_record(self.record)
         (self.folder / "deck.sp").write_text(corner_deck(self.record, self.corner, start))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # ngspice echoes each command through its line editor. Without a
+        # terminal width that editor scrolls a line longer than 80 columns
+        # and echoes only its tail, so the width is set here, whatever the
+        # caller's TERM and COLUMNS.
+        environment = dict(os.environ, OMP_NUM_THREADS="1", TERM="dumb", COLUMNS="4096")
         self.log = open(self.folder / "session.log", "a")
         self.process = subprocess.Popen([self.executable, "-p", "deck.sp"], cwd=self.folder,
                                         env=environment, stdin=subprocess.PIPE,

@@ -97,6 +97,18 @@ def test_killed_process_is_restarted(engine, start):
     assert after == before
 
 
+def test_long_command_without_a_terminal(monkeypatch, tmp_path):
+    # CI runs with an empty environment: no TERM, no COLUMNS.
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    monkeypatch.setenv("HOME", str(tmp_path))
+    with Engine("sky130", tmp_path / "engine", cores=1) as quiet:
+        process = quiet.processes["tt"]
+        process.start()
+        words = " ".join(["x" * 9] * 20)
+        assert process.ask([f'set long = "{words}"', 'echo "@long = 1.5"']) == {"long": 1.5}
+
+
 def test_short_search_writes_a_loadable_record(engine, tmp_path):
     settings = Settings(core_trials=1, core_iterations=1, port_trials=2, port_iterations=1)
     result = refine.refine(engine, BOUNDS, settings)
