@@ -11,7 +11,7 @@ import numpy
 from temsa.measure import ACCESS_DROP, INNER, PORTS, instance
 from temsa.netlist import render
 from temsa.spice import model_header, run
-from temsa.spicedata import read_wrdata
+from temsa.spicedata import WRDATA_SETUP, read_wrdata
 
 ACCESS_TOLERANCE  = 0.20     # relative
 LEAKAGE_TOLERANCE = 0.05     # relative
@@ -228,7 +228,7 @@ def check_write_margin(record, process, temp, figures, folder, step=WRITE_STEP):
             ics.append(f".ic v(x{name}.{high})={supply:.6g} v(x{name}.{low})=0")
             vectors.append(f"v(x{name}.{node})")
     lines += ics
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += [".control", *WRDATA_SETUP,
               f"tran {WRITE_MAX_STEP:g} {WRITE_STOP:g} 0 {WRITE_MAX_STEP:g}",
               f"wrdata ladder.txt {' '.join(vectors)}", ".endc", ".end"]
     run("\n".join(lines) + "\n", folder)
@@ -298,7 +298,7 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
                   f"e{gate_qb} {gate_qb} {q} sweep 0 {sense * half:.6g}",
                   f"e{gate_q} {gate_q} {qb} sweep 0 {-sense * half:.6g}"]
     lines += [f".nodeset v(q1)={supply:.6g} v(qb1)=0 v(q0)=0 v(qb0)={supply:.6g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              ".control", *WRDATA_SETUP,
               f"dc vsweep 0 1 {SEEVINCK_STEP}",
               "wrdata seevinck.txt v(q1) v(q0)", ".endc", ".end"]
     run("\n".join(lines) + "\n", folder)

@@ -10,7 +10,7 @@ import numpy
 from temsa.kits import get_kit
 from temsa.record import ROOT
 from temsa.spice import SpiceError, model_header, run
-from temsa.spicedata import SpiceDataError, read_wrdata
+from temsa.spicedata import WRDATA_SETUP, SpiceDataError, read_wrdata
 
 # ---- Extraction settings ---------------------------------------------------
 # Threshold by the constant-current method at CURRENT_PER_SQUARE * W/L. The
@@ -230,9 +230,7 @@ def sweep_deck(kit_name, corner, geometries, extra="", commands=""):
     top = corner.vdd + SWEEP_STEP / 2
     lines += ["",
               ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
+              *WRDATA_SETUP,
               f"dc vgate 0 {top:.4f} {SWEEP_STEP}",
               f"wrdata {SWEEP_FILE} {' '.join(vectors)}",
               "echo \"@sweep_done = 1\""]

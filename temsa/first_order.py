@@ -16,7 +16,7 @@ from temsa.kits import KitError, get_kit
 from temsa.record import ROOT, RecordError, load_kit
 from temsa.snm import SnmError, butterfly_snm
 from temsa.spice import SpiceError, model_header, run
-from temsa.spicedata import SpiceDataError, read_wrdata
+from temsa.spicedata import WRDATA_SETUP, SpiceDataError, read_wrdata
 
 # ---- Column plan -----------------------------------------------------------
 
@@ -551,9 +551,7 @@ def snm_deck(record, betas, corner):
         names += [f"v(xq{index}.q)", f"v(xq{index}.qb)", f"v(xb{index}.qb)", f"v(xb{index}.q)"]
     lines += ["",
               ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
+              *WRDATA_SETUP,
               f"dc vsw 0 1 {SNM_SWEEP_STEP}",
               f"wrdata snm.txt {' '.join(names)}",
               "echo \"@snm_done = 1\"",

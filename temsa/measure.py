@@ -12,7 +12,7 @@ from temsa.netlist import CELLS, render
 from temsa.series import finite_series
 from temsa.snm import butterfly_snm
 from temsa.spice import model_header, run
-from temsa.spicedata import read_wrdata
+from temsa.spicedata import WRDATA_SETUP, read_wrdata
 from temsa.write_margin import least_write_margin, write_margin
 
 # ---- Fixed counts ----------------------------------------------------------
@@ -238,9 +238,7 @@ def _scan_deck(record, process, temp, cells, labels):
     vectors = " ".join(f"v(xc{index}hq.q) v(xc{index}hq.qb) v(xc{index}hb.qb) v(xc{index}hb.q)"
                        for index in range(len(cells)))
     lines += [".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
+              *WRDATA_SETUP,
               f"foreach value {' '.join(labels)}",
               "alterparam supply = $value",
               "reset",
@@ -405,9 +403,7 @@ def cells_deck(record, process, temp, points, bitline_ff=BITLINE_FF):
     # At the default gmin of 1 pS the hold current of the 8T storing 1 came
     # out 45 % high at 1.37 V.
     lines += [".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
+              *WRDATA_SETUP,
               f"dc vsweep 0 1 {SWEEP_STEP}",
               f"wrdata butterflies.txt {vectors('butterflies')}",
               f"tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g}",

@@ -29,7 +29,7 @@ from temsa.netlist import _environment, render
 from temsa.record import ROOT, Device, RecordError, load, load_kit
 from temsa.snm import SnmError, butterfly_snm
 from temsa.spice import FIGURE, SPICEINIT, SpiceError, model_header, run
-from temsa.spicedata import SpiceDataError, read_wrdata
+from temsa.spicedata import WRDATA_SETUP, SpiceDataError, read_wrdata
 from temsa.write_margin import WriteMarginError, least_write_margin, write_margin
 
 # ---- Search settings -------------------------------------------------------
@@ -106,6 +106,7 @@ class SearchLimit(Exception):
 # ---- Candidates ------------------------------------------------------------
 
 CORE = ("M1", "M2", "M3", "M4", "M5", "M6")
+CELL = CORE + ("M7", "M8")
 MIRROR = {"M3": "M1", "M4": "M2", "M6": "M5"}
 SIZED = ("M1", "M2", "M5", "M7", "M8")
 
@@ -166,7 +167,7 @@ def from_record(record):
 
 def with_candidate(record, candidate):
     devices = dict(record.devices)
-    for device in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"):
+    for device in CELL:
         width, length = candidate.size(device)
         devices[device] = Device(device, devices[device].type, width, length)
     return dataclasses.replace(record, devices=devices, vdd_cim_ratio=candidate.ratio)
@@ -198,7 +199,7 @@ def spec_floors(kit_name):
 def subcircuits(record):
     """Cell subcircuits with every size taken from the deck parameters."""
     sizes = {}
-    for device in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"):
+    for device in CELL:
         number = MIRROR.get(device, device)[1:]
         sizes[device] = {"model": record.model(device), "w": f"{{w{number}}}",
                          "l": f"{{l{number}}}"}
@@ -261,7 +262,8 @@ def corner_deck(record, corner, candidate, control=""):
 
 
 def analyses():
-    return ["option numdgt=7",
+    """Control lines of one evaluation, the same for both engines."""
+    return [*WRDATA_SETUP,
             f"dc vsw 0 1 {SWEEP_STEP}",
             f"wrdata {BUTTERFLY_FILE} {' '.join(BUTTERFLY)}",
             f"tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g}",
@@ -369,7 +371,7 @@ class CornerProcess:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
         self.starts += 1
-        self.ask(["set wr_singlescale", "set wr_vecnames"])
+        self.ask([])        # returns once the deck is loaded
 
     def stop(self):
         if self.process is not None:
@@ -822,7 +824,7 @@ def rbl_lift(record, candidate, corner, folder):
              ".model precharge sw vt=0.5 vh=0 ron=100 roff=1e15"]
     lines += instance("c", "bitcell_8t", drive)
     lines += [f".ic v(xc.q)={vdd_cim:.6g} v(xc.qb)=0 v(c_rbl)={vdd:.6g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              ".control", *WRDATA_SETUP,
               f"tran {LIFT_STEP:g} {LIFT_STOP:g} 0 {LIFT_STEP:g}",
               "wrdata lift.txt v(c_rbl) v(c_rwl)", ".endc", ".end"]
     run("\n".join(lines) + "\n", folder)
@@ -946,7 +948,7 @@ def fresh_figures(record, corners, candidate, folder, pool):
         place = Path(folder) / corner.name
         for name in (BUTTERFLY_FILE, RAMP_FILE):
             (place / name).unlink(missing_ok=True)
-        control = "\n".join(["set wr_singlescale", "set wr_vecnames"] + analyses())
+        control = "\n".join(analyses())
         run(corner_deck(record, corner, candidate, control), place)
         return corner.name, corner_figures(place, corner, candidate)
     return dict(pool.map(one, corners))

@@ -8,6 +8,10 @@ import numpy
 
 MIN_ROWS = 3
 
+# Control lines that every deck read here runs before its first wrdata: one
+# scale column, a header of vector names, and seven digits.
+WRDATA_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=7")
+
 
 class SpiceDataError(ValueError):
     pass
