@@ -34,10 +34,10 @@ SLOPE = 0.05    # V, half width of the falling segment
 # steps (h = 0) would give min(a, VDD - b) = 0.5 and min(VDD - a, b) = 1.0.
 
 
-def transfer(threshold):
+def transfer(threshold, reach=0.0):
     forced = numpy.linspace(0.0, VDD, 37)
-    forced = numpy.union1d(forced, [threshold - SLOPE, threshold + SLOPE])
-    forced = forced[(forced >= 0.0) & (forced <= VDD)]
+    forced = numpy.union1d(forced, [threshold - SLOPE, threshold + SLOPE, -reach, VDD + reach])
+    forced = forced[(forced >= -reach) & (forced <= VDD + reach)]
     read = numpy.interp(forced, [threshold - SLOPE, threshold + SLOPE], [VDD, 0.0])
     return forced, read
 
@@ -93,6 +93,23 @@ def test_smaller_lobe_in_both_orders(a, b):
     assert result.lobe_low_q == pytest.approx(low, rel=1e-9)
     assert result.lobe_high_q == pytest.approx(high, rel=1e-9)
     assert result.snm == pytest.approx(min(low, high), rel=1e-9)
+
+
+# ---- Curves of unequal range -----------------------------------------------
+# A curve forced 0.8 V past both rails runs on along its flat parts and
+# reaches 0.8 / sqrt(2) V further along the rotated axis at each end. Only the
+# range of the shorter curve may count, and there the lobes are those of the
+# closed form. Past the shorter curve's end its last point would stand in for
+# it, and the upper-left corner would read as a 0.4 V Q-high lobe, above the
+# true 0.218 V.
+
+@pytest.mark.parametrize("longer", ["first", "second"])
+def test_unequal_ranges(longer):
+    reach = {"first": (0.8, 0.0), "second": (0.0, 0.8)}[longer]
+    result = butterfly_snm(*transfer(0.3, reach[0]), *transfer(0.2, reach[1]))
+    assert result.lobe_low_q == pytest.approx(lobe_low(0.3, 0.2), rel=1e-9)
+    assert result.lobe_high_q == pytest.approx(lobe_high(0.3, 0.2), rel=1e-9)
+    assert result.snm == pytest.approx(0.415 / 1.9, rel=1e-9)
 
 
 def test_closed_eye_is_negative():
