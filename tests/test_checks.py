@@ -62,6 +62,11 @@ def test_ladder_split():
     assert checks.written([0.0, 0.0, 0.1, 1.3, 1.37], SUPPLY) == 3
 
 
+def test_ladder_half_supply_holds():
+    # a node that ends exactly at half the supply has not been written
+    assert checks.written([0.0, 0.5 * SUPPLY, 1.37], SUPPLY) == 1
+
+
 @pytest.mark.parametrize("final, message", [
     ([1.3, 1.3, 1.37], "lowest rung did not write"),
     ([0.0, 0.0, 0.1], "highest rung wrote"),
@@ -93,6 +98,16 @@ def test_10t_boundary_counts_each_path_once(record):
     names = {device[0] for device, _ in checks.boundary_devices(devices, levels, SUPPLY)}
     assert {"M9", "M10", "M2", "M3", "M5"} <= names
     assert "M8" not in names
+
+
+def test_pfet_at_half_supply_is_off():
+    # A pfet with its gate exactly at half the supply is off, so its drain X
+    # stays outside the supply group and the nfet below it carries nothing.
+    devices = [("MP", "pfet", "X", "G", "VDDC", "VDDC", "pfet", "1", "0.15"),
+               ("MN", "nfet", "X", "VSS", "VSS", "VSS", "nfet", "1", "0.15")]
+    levels = {"VDDC": SUPPLY, "VSS": 0.0, "G": 0.5 * SUPPLY, "X": 0.5 * SUPPLY}
+    crossing = checks.boundary_devices(devices, levels, SUPPLY)
+    assert [(device[0], inside) for device, inside in crossing] == [("MP", ("s", "b"))]
 
 
 # ---- Against ngspice at one point ------------------------------------------
