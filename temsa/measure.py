@@ -25,13 +25,21 @@ RAMP_STOP       = 10e-6          # s, write ramp from the supply down
 RAMP_STEP       = 10e-9          # s
 RAMP_FLOOR      = -0.25          # end of the ramp, fraction of the supply
 WORDLINE_DELAY  = 1e-9           # s, read wordline held low
-WORDLINE_RISE   = 10e-12         # s, 0 to 100 %
+WORDLINE_RISE   = 10e-12         # s, 0 to 100 %, also the precharge release edge
+WORDLINE_START  = 0.01           # fraction of the supply, wordline off ground
+PRECHARGE_OFF   = 0.5e-9         # s, precharge gate reaches the supply
+PRECHARGE_WIDTH = 1.0            # um, at the kit's least length
 ACCESS_STOP     = 200e-6         # s, access transient
 ACCESS_STEP     = 200e-9         # s, largest step, so at least 1000 steps
 ACCESS_RELTOL   = 1e-4
 ACCESS_DROP     = 0.1            # V, bitline drop that ends the access time
 BITLINE_FF      = 40.0           # fF, read bitline estimate of the column
-PRECHARGE_SLACK = 1e-3           # V, allowed bitline error at time 0
+# The precharge device holds the bitline at the supply until its release,
+# which then lifts the bitline through its gate charge, by 12 mV on the 8T at
+# 1.305 V (tt, 27 C) and by up to 27 mV on the 6T at 1.98 V (ff, 125 C). The
+# drop is therefore taken from the level at the wordline's start.
+PRECHARGE_SLACK = 1e-3           # V, bitline against the supply at time 0
+LEVEL_SLACK     = 0.05           # V, bitline against the supply until the wordline
 STATE_SLACK     = 0.1            # fraction of the supply, stored-state check
 READ_BUMP_SLACK = 0.5            # fraction of the supply, 6T node under read
 
@@ -59,9 +67,11 @@ class CellFigures:
     for the 6T. The access time and read current are taken on a fixed bitline
     load (bitline_load, in F) on RBL, or on each write bitline of the 6T.
     write_margins holds (write 0 into Q, write 1 into Q) and write_margin the
-    lesser. The leakage is the mean over both stored states, and
-    hold_voltages holds the inner node voltages of the two states (Q = 0
-    first).
+    lesser. The access time runs from the wordline's 50 % point to a drop of
+    the bitline below its precharge level, the level where the wordline starts
+    to rise after the precharge device has been released. The leakage is the
+    mean over both stored states, and hold_voltages holds the inner node
+    voltages of the two states (Q = 0 first).
     """
     cell: str
     supply: float
@@ -113,20 +123,36 @@ def crossing(time, values, level, rising):
 
 
 def access_time(time, wordline, bitline, supply, drop=ACCESS_DROP):
-    """Wordline 50 % point to a drop of the bitline below its precharge.
+    """Wordline 50 % point to a drop of the bitline below its precharge level.
 
-    The bitline must start at the supply, and must not cross before the
-    wordline does.
+    The precharge level is the bitline where the wordline leaves ground, by
+    WORDLINE_START of the supply. The bitline must start at the supply, stay
+    within LEVEL_SLACK of it until that point and must not pass the drop
+    before the wordline's 50 % point.
     """
     supply = _supply(supply)
+    time = _series(time, "time")
     bitline = _series(bitline, "bitline")
+    if time.size != bitline.size:
+        raise MeasureError(f"{time.size} time points against {bitline.size} bitline values")
     if abs(bitline[0] - supply) > PRECHARGE_SLACK:
         raise MeasureError(f"bitline starts at {bitline[0]:.4g} V, not precharged to {supply:.4g} V")
-    start = crossing(time, wordline, 0.5 * supply, rising=True)
-    end = crossing(time, bitline, supply - drop, rising=False)
-    if end <= start:
+
+    # precharge level, and the worst point before it
+    start = crossing(time, wordline, WORDLINE_START * supply, rising=True)
+    held = numpy.append(bitline[time < start], numpy.interp(start, time, bitline))
+    worst = float(held[numpy.argmax(numpy.abs(held - supply))])
+    if abs(worst - supply) > LEVEL_SLACK:
+        way = "falls" if worst < supply else "rises"
+        raise MeasureError(f"bitline {way} to {worst:.4g} V before the wordline rises, more than "
+                           f"{1e3 * LEVEL_SLACK:.4g} mV from the {supply:.4g} V precharge")
+    level = float(held[-1])
+
+    middle = crossing(time, wordline, 0.5 * supply, rising=True)
+    end = crossing(time, bitline, level - drop, rising=False)
+    if end <= middle:
         raise MeasureError(f"bitline falls {1e3 * drop:.4g} mV before the wordline rises")
-    return end - start
+    return end - middle
 
 
 def leakage_power(states, supply):
@@ -284,7 +310,7 @@ def hold_snm_scan(record, process, temp, cells, supplies, folder):
 
 # ---- Cell measurements -----------------------------------------------------
 
-def point_deck(prefix, cell, supply, load):
+def point_deck(prefix, cell, supply, load, kit):
     """Copies of one point and the control lines that read them out."""
     vdd = _value(supply)
     word, bitline = _read_port(cell)
@@ -331,18 +357,22 @@ def point_deck(prefix, cell, supply, load):
         lines += instance(name, cell, _levels(cell, supply, read=supply))
     nodesets.append(_state(name, stored, supply, ".nodeset"))
 
-    # access, bitline loads precharged by .ic
-    # A floating load made the DC sweep take twice the iterations, so each
-    # load has 1 Tohm to VDDC. It passes 0.1 pA at the 100 mV drop.
+    # access, each bitline load precharged by a pfet released before the wordline
+    # Once released, the pfet leaks into a bitline 100 mV down, 3 pA at tt and
+    # 27 C and 5.5 nA at ff and 125 C. That is small against read currents of
+    # microamps, though not near the least current the transient can time.
     name = f"{prefix}at"
     drive = _levels(cell, supply)
     drive[word] = (f"v{{name}} {{net}} 0 pwl(0 0 {WORDLINE_DELAY:g} 0 "
                    f"{WORDLINE_DELAY + WORDLINE_RISE:g} {vdd})")
+    precharge = (f"x{{name}}_pc {{net}} {name}_pc {name}_vddc {name}_vddc {kit.pfet} "
+                 f"W={PRECHARGE_WIDTH:g} L={kit.min_length:g}")
     loaded = ("WBL", "WBLB") if cell == "bitcell_6t" else ("RBL",)
     for port in loaded:
-        drive[port] = f"c{{name}} {{net}} 0 {load:g}f\nr{{name}} {{net}} {name}_vddc 1e12"
-        ics.append(f".ic v({name}_{port.lower()})={vdd}")
+        drive[port] = f"c{{name}} {{net}} 0 {load:g}f\n{precharge}"
     lines += instance(name, cell, drive)
+    lines.append(f"v{name}_pc {name}_pc 0 pwl(0 0 {PRECHARGE_OFF - WORDLINE_RISE:g} 0 "
+                 f"{PRECHARGE_OFF:g} {vdd})")
     ics.append(_state(name, stored, supply, ".ic"))
     nodesets.append(_state(name, stored, supply, ".nodeset"))
     access = [f"v({name}_{word.lower()})", f"v({name}_{bitline.lower()})"]
@@ -384,7 +414,7 @@ def _check_points(points):
 
 def cells_deck(record, process, temp, points, bitline_ff=BITLINE_FF):
     """Deck text and the per-point pieces of measure_cells."""
-    pieces = [point_deck(f"p{index}", cell, supply, bitline_ff)
+    pieces = [point_deck(f"p{index}", cell, supply, bitline_ff, record.kit)
               for index, (cell, supply) in enumerate(points)]
     lines = [f"cell measurements of {len(points)} points",
              model_header(record.kit.name, process, temp),
@@ -476,9 +506,11 @@ def measure_cells(record, process, temp, points, folder, bitline_ff=BITLINE_FF):
     Every point gets its own copies of the cell, one per measurement, each
     with its own sources. The bitline load is a fixed capacitor of bitline_ff
     fF (40 fF by default, the column's read bitline estimate) on RBL, and the
-    same on each write bitline of the 6T. The access transient runs for
-    200 us with steps of at most 200 ns, enough for a read current down to
-    20 pA, and the wordline rises in 10 ps.
+    same on each write bitline of the 6T. A pfet of the kit (1 um at the
+    least length) precharges each loaded bitline to the supply. Its gate rises
+    to the supply from 0.49 to 0.5 ns and the wordline from 1 to 1.01 ns. The
+    access transient runs for 200 us with steps of at most 200 ns, enough for
+    a read current down to 20 pA.
     """
     points = _check_points(points)
     if isinstance(bitline_ff, bool) or not isinstance(bitline_ff, numbers.Real) \
