@@ -63,7 +63,11 @@ def compare(name, measured, reference, tolerance, unit, absolute=False):
 # ---- Access time -----------------------------------------------------------
 
 def check_access_time(figures, tolerance=ACCESS_TOLERANCE):
-    """Access time against C * 0.1 V / I, I the simulated read current."""
+    """Access time against C * 0.1 V / I, I the simulated read current.
+
+    I is taken with the bitline held at the supply, so the reference leaves
+    out whatever slows the first part of the read in the transient.
+    """
     reference = figures.bitline_load * ACCESS_DROP / figures.read_current
     return compare(f"access time of {figures.cell} at {figures.supply:g} V",
                    figures.access_time, reference, tolerance, "s")

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_checks.py   cell figures against hand calculations and second runs
 # ----------------------------------------------------------------------------
+from types import SimpleNamespace
+
 import pytest
 
 from temsa import checks
@@ -57,6 +59,19 @@ def test_zero_reference_fails():
 
 
 # ---- Pure parts of the checks ----------------------------------------------
+
+@pytest.mark.parametrize("access, passes", [(479.9e-12, True), (480.1e-12, False),
+                                            (320.1e-12, True), (319.9e-12, False)])
+def test_access_against_read_current(access, passes):
+    # 40 fF and 100 mV at 10 uA give 400 ps
+    figures = SimpleNamespace(cell="bitcell_8t", supply=SUPPLY, bitline_load=40e-15,
+                              read_current=10e-6, access_time=access)
+    if passes:
+        assert checks.check_access_time(figures).reference == pytest.approx(400e-12, rel=1e-12)
+    else:
+        with pytest.raises(CheckError, match="outside 20 %"):
+            checks.check_access_time(figures)
+
 
 def test_ladder_split():
     assert checks.written([0.0, 0.0, 0.1, 1.3, 1.37], SUPPLY) == 3
