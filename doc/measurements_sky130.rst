@@ -22,10 +22,20 @@ read SNM        butterfly with the read path on (WWL for the 6T, RWL for the
 hold SNM        butterfly with every wordline low
 write margin    noise on the low write bitline, ramped down from the supply
                 in 10 us from the old state, lesser of both directions
-access time     read wordline at 50 % to a 100 mV drop on a 40 fF bitline,
-                one cell discharging
+access time     read wordline at 50 % to a 100 mV drop below the precharge
+                level on a 40 fF bitline, one cell discharging, the precharge
+                released before the wordline rises
 leakage power   supply power of one cell in hold, both states averaged
 =============== ==============================================================
+
+The access copy holds its bitline (RBL of the 8T and 10T, both write bitlines
+of the 6T) at the cell's supply through a kit pfet of 1/0.15 um. Its gate
+rises to the supply from 0.49 to 0.5 ns, and the read wordline rises from
+1.00 to 1.01 ns. The release lifts the bitline by its gate charge (12 mV on
+the 8T at 1.305 V and 20 mV on the 6T at 1.8 V, tt and 27 C), so the
+precharge level is read where the wordline leaves ground, at 1 % of the
+supply. The bitline must start within 1 mV of the supply and stay within
+50 mV of it until that point.
 
 2. Checks
 =========
