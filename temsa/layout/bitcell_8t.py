@@ -72,9 +72,11 @@ def draw(record):
         return Gate(centre - kit.split(length[name])[0], length[name], width[name])
 
     # Read port from the left: VSS | M8 | TAIL | M7 | RBL. M7 is contacted
-    # on a tab above its channel, under the Q column.
+    # on a tab above its channel, under the Q column, flush with the gate's
+    # left edge at every length. A tab centred on a gate shorter than itself
+    # overhangs towards M8 and breaks poly.4 when M8 is the wider device.
     tab_half = kit.PAD_HALF_X
-    m7_left = x_q - tab_half if length["M7"] >= 2 * tab_half else x_q - kit.split(length["M7"])[0]
+    m7_left = x_q - tab_half
     m8_pad_clear = kit.PAD_HALF_X + kit.POLY_SPACE
     m8_right = m7_left - max(kit.STEP_REGION + kit.GRID, kit.POLY_SPACE)
     m8_right = min(m8_right, m7_left - m8_pad_clear + kit.split(length["M8"])[1])
