@@ -84,7 +84,16 @@ def draw(record):
     m7 = Gate(m7_left, length["M7"], width["M7"])
     x_vss_read = m8.left - kit.CONTACT_GATE
     x_rbl_contact = m7.right + kit.CONTACT_GATE
-    x_rbl = max(x_rbl_contact, x_wbl + 2 * kit.TRACK_HALF + kit.MET2_SPACE)
+
+    # RBL track on the drain column when that clears WBL. A shorter M7 ends
+    # under the core, so the track moves into the slot between VSS and WBL
+    # rather than widening the cell.
+    track_pitch = 2 * kit.TRACK_HALF + kit.MET2_SPACE
+    x_rbl = x_rbl_contact
+    if x_rbl_contact < x_wbl + track_pitch:
+        x_rbl = min(x_rbl_contact, x_wbl - track_pitch)
+        if x_rbl < max(x_vss, x_vss_read) + track_pitch:
+            x_rbl = x_wbl + track_pitch
 
     # ========================================================================
     # Rows, y
@@ -107,7 +116,8 @@ def draw(record):
 
     # Frame
     left = min(x_wblb, x_vss_read) - kit.CONTACT_END - EDGE_DIFF
-    right = max(x_rbl + kit.TRACK_HALF + kit.MET2_SPACE // 2, x_rbl_contact + kit.CONTACT_END + EDGE_DIFF)
+    right = max(max(x_rbl, x_wbl) + kit.TRACK_HALF + kit.MET2_SPACE // 2,
+                max(x_rbl_contact, x_wbl) + kit.CONTACT_END + EDGE_DIFF)
     bottom = y_ptap - tap_half - EDGE_TAP
     top = y_ntap + tap_half + kit.NWELL_NTAP
 
