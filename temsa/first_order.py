@@ -24,17 +24,17 @@ NOMINAL            = "tt"
 OVERDRIVE_CORNER   = "ss_cold"
 BETA_FLOOR         = 2.0
 CEILING_SHARE      = 0.5              # slope share that ends the useful beta range
-READ_WINDOW        = (3e-6, 10e-6)    # A, M7 and M8 at VDD_cim, tt
-M7_WIDTH_FACTOR    = 4
+M7_WIDTH_FACTOR    = 2                # least M7 width in minimum widths
+M7_WIDTH_SPAN      = 4                # greatest M7 width in minimum widths
+M7_LENGTH_SPAN     = 20               # longest M7 in minimum lengths
+SWITCH_FACTOR      = 3                # M8 upper width in minimum widths
+SWITCH_LENGTH_SPAN = 2                # longest M8 in minimum lengths
 OVERDRIVE_FLOOR    = 0.100            # V, M7 at ss_cold
-SWITCH_FACTOR      = 2                # M8 upper width in minimum widths
-STEP_TARGET        = 0.097            # V per count, middle of 90 to 104 mV
 RBL_CAPACITANCE    = (30e-15, 50e-15)
 
-# The nfet_01v8 models of the kit bin no length above 20 um at the M7 width
-# (ngspice finds no model at 21 um), so M7 is extracted up to there and the
-# read current is interpolated in between, never extrapolated.
-M7_LENGTHS         = (8.0, 20.0)
+# M7 is extracted at these lengths in minimum lengths and the read current
+# is interpolated in between, never extrapolated.
+M7_LENGTH_STEPS    = (1, 3, 7, 13, 20)
 
 # ---- Model and comparison settings -----------------------------------------
 
@@ -264,9 +264,13 @@ def cell_ratios(record, parameters, corners):
 
 # ---- Read stack ------------------------------------------------------------
 
+def m7_lengths(kit):
+    return tuple(round(steps * kit.min_length, 6) for steps in M7_LENGTH_STEPS)
+
+
 def m7_geometries(record):
     width = record.devices["M7"].w
-    lengths = sorted(set(M7_LENGTHS) | {record.devices["M7"].l})
+    lengths = sorted(set(m7_lengths(record.kit)) | {record.devices["M7"].l})
     return [Geometry("nfet", width, length) for length in lengths]
 
 
@@ -384,38 +388,13 @@ def sizing_bounds(record, parameters, corners, ratios, trend):
     slow = find_corner(corners, OVERDRIVE_CORNER)
     table = parameters[nominal.name]
     ratio = record.vdd_cim_ratio
-    low_window, high_window = READ_WINDOW
     width_m7_min = M7_WIDTH_FACTOR * kit.min_width
-    shortest, longest = M7_LENGTHS[0], M7_LENGTHS[-1]
     access_width = kit.min_width
     minimum_length = kit.min_length
+    length_upper = m7_lengths(kit)[-1]
+    length_start = min(max(devices["M7"].l, minimum_length), length_upper)
 
-    def current(width, length, ratio_value=ratio, corner=nominal):
-        return stack_current(parameters[corner.name], record, corner.vdd,
-                             ratio_value * corner.vdd, width, length)[0]
-
-    # M7 length window at the start width
-    short_end = _solve(lambda length: current(width_m7_min, length) - high_window,
-                       shortest, longest)
-    long_end = _solve(lambda length: current(width_m7_min, length) - low_window,
-                      shortest, longest)
-    if current(width_m7_min, longest) > high_window:
-        raise FirstOrderError(f"M7 at {width_m7_min:g} um carries over "
-                              f"{high_window * 1e6:g} uA even at {longest:g} um")
-    if current(width_m7_min, shortest) < low_window:
-        raise FirstOrderError(f"M7 at {width_m7_min:g} um carries under "
-                              f"{low_window * 1e6:g} uA even at {shortest:g} um")
-    length_lower = short_end if short_end is not None else shortest
-    length_upper = long_end if long_end is not None else longest
-    length_start = min(max(devices["M7"].l, length_lower), length_upper)
-
-    # M7 width up to the window top at the longest length
-    width_upper = _solve(lambda width: current(width, length_upper) - high_window,
-                         width_m7_min, 20 * width_m7_min)
-    if width_upper is None:
-        width_upper = width_m7_min
-
-    # VDD_cim ratio
+    # VDD_cim ratio floor from M7's overdrive at the slow corner
     m7_slow = m7_at(parameters[slow.name], record, length_start)
 
     def slow_overdrive(ratio_value):
@@ -424,20 +403,11 @@ def sizing_bounds(record, parameters, corners, ratios, trend):
                                 width_m7_min, length_start)
         return vcim - tail - m7_slow.vth_saturation - OVERDRIVE_FLOOR
 
-    floors = {"overdrive": _solve(slow_overdrive, 0.2, 1.0),
-              "current": _solve(lambda value: current(width_m7_min, length_start, value)
-                                - low_window, 0.2, 1.0)}
-    floors = {name: value for name, value in floors.items() if value is not None}
-    if not floors:
-        raise FirstOrderError("no VDD_cim ratio from 0.2 to 1.0 meets the overdrive or "
-                              "the read current floor")
-    ratio_setter, ratio_lower = greatest(floors)
-    ratio_high_current = _solve(lambda value: current(width_m7_min, length_start, value)
-                                - high_window, 0.2, 1.0)
-    ratio_upper = ratio_high_current if ratio_high_current is not None else 1.0
-    if ratio_lower > ratio_upper:
-        raise FirstOrderError(f"VDD_cim ratio floor {ratio_lower:.3f} lies over the "
-                              f"ceiling {ratio_upper:.3f}")
+    ratio_lower = _solve(slow_overdrive, 0.2, 1.0)
+    if ratio_lower is None:
+        raise FirstOrderError(f"no VDD_cim ratio from 0.2 to 1.0 puts M7 "
+                              f"{OVERDRIVE_FLOOR * 1e3:g} mV over threshold at {slow.name}")
+    ratio_upper = 1.0
 
     # core widths
     pull_down_lower = BETA_FLOOR * access_width
@@ -447,10 +417,6 @@ def sizing_bounds(record, parameters, corners, ratios, trend):
     access_lower = max(kit.min_width, kit.min_width / ratios.gamma_ceiling)
 
     tail = stack_current(table, record, nominal.vdd, ratio * nominal.vdd)[1]
-    ratio_floor_reason = {
-        "overdrive": f"M7 {OVERDRIVE_FLOOR * 1e3:g} mV over threshold at {slow.name}",
-        "current": f"{low_window * 1e6:g} uA at tt",
-    }
     entries = [
         ("M1.w", pull_down_lower, pull_down_lower, pull_down_upper, devices["M1"].w,
          f"beta floor {BETA_FLOOR:g} over a minimum access device up to beta "
@@ -465,19 +431,24 @@ def sizing_bounds(record, parameters, corners, ratios, trend):
          "minimum, up to half the widest pull-down for the beta floor"),
         ("M5.l", minimum_length, minimum_length, minimum_length, devices["M5"].l,
          "minimum length"),
-        ("M7.w", width_m7_min, width_m7_min, width_upper, devices["M7"].w,
-         f"four minimum widths up to {high_window * 1e6:g} uA at tt with L = {length_upper:.2f} um"),
-        ("M7.l", length_start, length_lower, length_upper, devices["M7"].l,
-         f"{low_window * 1e6:g} to {high_window * 1e6:g} uA at tt, at most {longest:g} um "
-         f"(longest model bin), start kept from the record"),
-        ("M8.w", kit.min_width, kit.min_width, SWITCH_FACTOR * kit.min_width, devices["M8"].w,
-         f"switch near minimum, tail at tt only {tail * 1e3:.0f} mV"),
-        ("M8.l", minimum_length, minimum_length, minimum_length, devices["M8"].l,
-         "minimum length"),
+        ("M7.w", min(max(devices["M7"].w, width_m7_min), M7_WIDTH_SPAN * kit.min_width),
+         width_m7_min, M7_WIDTH_SPAN * kit.min_width, devices["M7"].w,
+         f"{M7_WIDTH_FACTOR} to {M7_WIDTH_SPAN} minimum widths, so that the narrow read "
+         f"pull-down fault cuts the step"),
+        ("M7.l", length_start, minimum_length, length_upper, devices["M7"].l,
+         f"minimum up to {M7_LENGTH_SPAN} minimum lengths, the tracking and dip rows of the "
+         f"whole-cell bench set the ceiling"),
+        ("M8.w", min(max(devices["M8"].w, kit.min_width), SWITCH_FACTOR * kit.min_width),
+         kit.min_width, SWITCH_FACTOR * kit.min_width, devices["M8"].w,
+         f"up to {SWITCH_FACTOR} minimum widths for the read-port mismatch, tail at tt "
+         f"{tail * 1e3:.0f} mV"),
+        ("M8.l", min(max(devices["M8"].l, minimum_length), SWITCH_LENGTH_SPAN * minimum_length),
+         minimum_length, SWITCH_LENGTH_SPAN * minimum_length, devices["M8"].l,
+         f"up to {SWITCH_LENGTH_SPAN} minimum lengths for the read-port mismatch"),
         ("vdd_cim_ratio", min(max(ratio, ratio_lower), ratio_upper), ratio_lower, ratio_upper,
          ratio,
-         f"floor from {ratio_floor_reason[ratio_setter]}, ceiling "
-         f"{high_window * 1e6:g} uA at tt, start kept from the record (hold SNM scan)"),
+         f"floor from M7 {OVERDRIVE_FLOOR * 1e3:g} mV over threshold at {slow.name}, start "
+         f"kept from the record (hold SNM scan)"),
     ]
     mirrored = {"M1": "M3", "M2": "M4", "M5": "M6"}
     bounds = []
@@ -659,13 +630,14 @@ def format_tables(result, snm_simulated=None):
                       + _table(["beta", "model mV", "simulated mV"], rows))
 
     low_c, high_c = RBL_CAPACITANCE
+    step = get_kit(result.kit).step_target
     rows = [[row.corner, f"{row.vcim:.3f}", f"{row.predicted * 1e6:.2f}",
              f"{row.simulated * 1e6:.2f}", f"{row.error * 100:+.1f}",
              f"{row.tail * 1e3:.1f}", f"{row.overdrive * 1e3:.0f}",
-             f"{STEP_TARGET * low_c / row.predicted * 1e9:.2f}",
-             f"{STEP_TARGET * high_c / row.predicted * 1e9:.2f}"] for row in result.read]
+             f"{step * low_c / row.predicted * 1e9:.2f}",
+             f"{step * high_c / row.predicted * 1e9:.2f}"] for row in result.read]
     blocks.append(f"Read current of M7 and M8 at VDD_cim (least at {result.least_read.corner}, "
-                  f"evaluation time for {STEP_TARGET * 1e3:g} mV on {low_c * 1e15:g} and "
+                  f"time of one {step * 1e3:g} mV step on {low_c * 1e15:g} and "
                   f"{high_c * 1e15:g} fF)\n"
                   + _table(["corner", "VDD_cim V", "model uA", "simulated uA", "error %",
                             "tail mV", "M7 overdrive mV", f"t {low_c * 1e15:g} fF ns",

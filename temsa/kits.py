@@ -18,6 +18,9 @@ class Kit:
     vdd: float
     model_library: str
     corners: tuple
+    mismatch_section: str       # library section of a process with mismatch on
+    step_target: float          # V, least read-bitline step with overshoot
+    loop_delay: float           # s, detector trip to the opening of the switches
 
 
 KITS = {
@@ -30,6 +33,12 @@ KITS = {
         vdd=1.80,
         model_library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         corners=("tt", "ss", "ff", "sf", "fs"),
+        mismatch_section="{process}_mm",
+        step_target=0.060,
+        # Estimate of three gate delays at tt until the column's own loop
+        # is simulated. One value at every corner errs on the safe side at
+        # both ends of the step band.
+        loop_delay=100e-12,
     ),
 }
 

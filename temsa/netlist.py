@@ -10,6 +10,7 @@ from temsa.record import ROOT, RecordError, load_kit
 TEMPLATES = ROOT / "cells" / "templates"
 BENCH_TEMPLATES = ROOT / "benches" / "templates"
 CELLS = ("bitcell_6t", "bitcell_8t", "bitcell_10t")
+WRITTEN = CELLS + ("replica_8t",)
 NEEDS = {"bitcell_10t": ("M9", "M10")}
 BENCHES = ("short", "sharing")
 
@@ -56,7 +57,7 @@ def write_cells(kit_name, folder=None):
     record = load_kit(kit_name)
     folder = Path(folder) if folder else ROOT / "cells" / kit_name
     # render all before writing any, so a bad record leaves no partial set
-    texts = {folder / f"{cell}.spice": render(record, cell) for cell in CELLS}
+    texts = {folder / f"{cell}.spice": render(record, cell) for cell in WRITTEN}
     return _write(texts)
 
 

@@ -17,6 +17,7 @@ DEVICE_TYPES = {
     "M9": "nfet", "M10": "pfet",
 }
 OPTIONAL = ("M9", "M10")
+SWING_RANGE = (0.25, 0.40)      # detector swing, share of vdd
 
 
 class RecordError(ValueError):
@@ -39,6 +40,7 @@ class SizingRecord:
     origin: str
     devices: dict
     path: Path
+    detector_swing: object = None   # share of vdd, None before the read port is sized
 
     @property
     def vdd_cim(self):
@@ -102,7 +104,14 @@ def load(path):
                 f"{kit.min_width}/{kit.min_length} of {kit.name}")
         devices[name] = Device(name, kind, width, length)
 
-    return SizingRecord(kit, vdd, ratio, str(data.get("origin", "")), devices, path)
+    swing = None
+    if "detector_swing" in data:
+        swing = _number(data, "detector_swing", path)
+        if not SWING_RANGE[0] - 1e-9 <= swing <= SWING_RANGE[1] + 1e-9:
+            raise RecordError(f"{path}: detector_swing {swing} lies outside "
+                              f"{SWING_RANGE[0]} to {SWING_RANGE[1]}")
+
+    return SizingRecord(kit, vdd, ratio, str(data.get("origin", "")), devices, path, swing)
 
 
 def load_kit(kit_name):

@@ -20,13 +20,14 @@ import numpy
 
 from temsa.devices import (CURRENT_PER_SQUARE, DeviceError, constant_current_threshold,
                            limits_path, load_corners)
-from temsa.first_order import (BETA_FLOOR, FirstOrderError, M7_LENGTHS, M7_WIDTH_FACTOR,
-                               NOMINAL, OVERDRIVE_CORNER, OVERDRIVE_FLOOR, READ_WINDOW,
-                               first_order)
+from temsa import readport
+from temsa.first_order import (BETA_FLOOR, FirstOrderError, M7_WIDTH_FACTOR, NOMINAL,
+                               OVERDRIVE_CORNER, OVERDRIVE_FLOOR, first_order, greatest,
+                               least)
 from temsa.kits import KitError, get_kit
-from temsa.measure import instance
-from temsa.netlist import _environment, render
-from temsa.record import ROOT, Device, RecordError, load, load_kit
+from temsa.netlist import _environment
+from temsa.readport import ReadPortError
+from temsa.record import ROOT, RecordError, load, load_kit
 from temsa.snm import SnmError, butterfly_snm
 from temsa.spice import FIGURE, SPICEINIT, SpiceError, model_header, run
 from temsa.spicedata import WRDATA_SETUP, SpiceDataError, read_wrdata
@@ -35,7 +36,7 @@ from temsa.write_margin import WriteMarginError, least_write_margin, write_margi
 # ---- Search settings -------------------------------------------------------
 
 SEED            = 130
-CORES           = 5
+CORES           = 7         # five corners and the two halves of the mismatch samples
 CORE_TRIALS     = 16        # optuna trials, step one
 CORE_ITERATIONS = 12        # scipy evaluations, step one
 PORT_TRIALS     = 60        # optuna trials, step two
@@ -44,17 +45,21 @@ PORT_POLISH     = 40        # grid steps tried after the local search
 RETRIES         = 1         # fresh ngspice per corner after a failed evaluation
 
 # ---- Margins and grid ------------------------------------------------------
-# Each binding row must clear its sign-off floor by the guard below, and the
-# read current must stay a share of the window inside each end.
+# Each binding row must clear its floor by the guard below.
 
 SNM_GUARD       = 0.010     # V, hold_snm and hold_snm_vs_6t
 WRITE_GUARD     = 0.020     # V, write_margin
-READ_GUARD      = 0.05      # share of the read window
 OVERDRIVE_GUARD = 0.010     # V, M7 at ss_cold
+STEP_GUARD      = 0.005     # V, both ends of the step band and the narrow M7
+TRACKING_LIMIT  = 0.10      # steps, array against timing cells at the trip
+TRACKING_GUARD  = 0.02      # steps
+DIP_GUARD       = 0.010     # V, least Q over VDD_cim / 2 beyond half the hold SNM
+MISMATCH_LIMIT  = 0.20      # steps, 3 sigma at k = 7
+MISMATCH_GUARD  = 0.02      # steps, about the sampling error of 200 samples
+LARGEST_SHARE   = 1 / 16    # largest step over the corner's vdd
 SIZE_GRID       = 0.01      # um
 RATIO_GRID      = 0.005
-M8_LENGTH_SPAN  = 2         # longest M8 in minimum lengths
-SPEC_ROWS       = ("hold_snm", "hold_snm_vs_6t", "write_margin")
+SPEC_ROWS       = ("hold_snm", "hold_snm_vs_6t", "write_margin", "rbl_step")
 
 # The area proxy is the sum of W * L over M1 to M8 plus a fixed overhead for
 # contacts, wells and spacing. The overhead moves no candidate against another.
@@ -64,6 +69,7 @@ CELL_OVERHEAD   = 1.5       # um2
 # that both searches are led back towards the feasible side. Among feasible
 # port candidates the area term is kept under one ratio grid step.
 PENALTY         = 10.0
+BINDING         = ("hold_snm", "hold eye", "write_margin", "6T read SNM", "beta")
 AREA_WEIGHT     = RATIO_GRID / 200.0
 
 # ---- Bench settings, as in the short sign-off bench ------------------------
@@ -76,18 +82,11 @@ BUTTERFLY_FILE  = "butterfly.txt"
 RAMP_FILE       = "ramps.txt"
 BUTTERFLY = ("v(xhq.q)", "v(xhq.qb)", "v(xhb.qb)", "v(xhb.q)",
              "v(xrq.q)", "v(xrq.qb)", "v(xrb.qb)", "v(xrb.q)",
-             "i(vrbl)", "v(stail)", "i(vprobe)", "v(sgate)")
+             "i(vrbl)", "v(stail)", "i(vprobe)", "v(sgate)", "i(vnarrow)")
 RAMPS = ("v(noise)", "v(xw0.q)", "v(xw1.qb)")
 
-# ---- RBL lift probe --------------------------------------------------------
-
-LIFT_LOAD       = 40e-15    # F
-LIFT_OPEN       = 1e-9      # s, precharge switch opens
-LIFT_WORDLINE   = 2e-9      # s, RWL starts to rise
-LIFT_RISE       = 10e-12    # s
-LIFT_STOP       = 6e-9      # s
-LIFT_STEP       = 1e-12     # s
-
+MISMATCH_CORNER = OVERDRIVE_CORNER
+MISMATCH_PARTS  = 2         # ngspice processes that share the samples
 DEFAULT_FOLDER  = ROOT / "build" / "refine"
 
 
@@ -165,14 +164,6 @@ def from_record(record):
     return Candidate(ratio=record.vdd_cim_ratio, **values)
 
 
-def with_candidate(record, candidate):
-    devices = dict(record.devices)
-    for device in CELL:
-        width, length = candidate.size(device)
-        devices[device] = Device(device, devices[device].type, width, length)
-    return dataclasses.replace(record, devices=devices, vdd_cim_ratio=candidate.ratio)
-
-
 # ---- Specification floors --------------------------------------------------
 
 def spec_floors(kit_name):
@@ -196,20 +187,24 @@ def spec_floors(kit_name):
 
 # ---- Corner deck -----------------------------------------------------------
 
-def subcircuits(record):
-    """Cell subcircuits with every size taken from the deck parameters."""
+def subcircuits(record, tied=False):
+    """Array and replica subcircuits with every size taken from the deck parameters."""
     sizes = {}
     for device in CELL:
         number = MIRROR.get(device, device)[1:]
         sizes[device] = {"model": record.model(device), "w": f"{{w{number}}}",
                          "l": f"{{l{number}}}"}
     environment = _environment()
-    return environment.get_template("bitcell_8t.spice.j2").render(
-        m=sizes, record_name="the refine engine")
+    texts = [environment.get_template(f"{cell}.spice.j2").render(
+        m=sizes, record_name="the refine engine") for cell in ("bitcell_8t", "replica_8t")]
+    if tied:
+        texts.append(readport.tied_replica(texts[1]))
+    return "\n".join(texts)
 
 
-def corner_deck(record, corner, candidate, control=""):
-    """Deck of one corner, the short bench copies plus the read stack probes."""
+def corner_deck(record, corner, candidate, control="", tied=False):
+    """Deck of one corner: the short bench copies, the read stack probes and
+    the whole-cell read bench."""
     kit = record.kit
     vdd = f"{corner.vdd:.6g}"
     parameters = "\n".join(f".param {name} = {value:.6g}"
@@ -220,7 +215,7 @@ def corner_deck(record, corner, candidate, control=""):
              parameters,
              f".param vdd = {vdd}",
              ".param vcim = {vdd*ratio}",
-             subcircuits(record),
+             subcircuits(record, tied),
              "",
              "* ---- Supplies ----",
              "vdd   vdd   0 {vdd}",
@@ -254,20 +249,43 @@ def corner_deck(record, corner, candidate, control=""):
               f"xm8    stail vdd 0 0 {kit.nfet} W={{w8}} L={{l8}}",
               "vprobe sprobe 0 {vdd}",
               "egate  sgate  0 sweep 0 {vdd}",
-              f"xm7p   sprobe sgate 0 0 {kit.nfet} W={{w7}} L={{l7}}"]
+              f"xm7p   sprobe sgate 0 0 {kit.nfet} W={{w7}} L={{l7}}",
+              "",
+              "* ---- Read stack with M7 at the minimum width ----",
+              "vnarrow snarrow 0 {vdd}",
+              f"xm7n   snarrow srq ntail 0 {kit.nfet} W={kit.min_width:g} L={{l7}}",
+              f"xm8n   ntail vdd 0 0 {kit.nfet} W={{w8}} L={{l8}}",
+              "",
+              *readport.bench_lines(kit, tied)]
     if control:
         lines += [".control", control.rstrip(), ".endc"]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
-def analyses():
+def analyses(tied=False):
     """Control lines of one evaluation, the same for both engines."""
     return [*WRDATA_SETUP,
             f"dc vsw 0 1 {SWEEP_STEP}",
             f"wrdata {BUTTERFLY_FILE} {' '.join(BUTTERFLY)}",
             f"tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g}",
-            f"wrdata {RAMP_FILE} {' '.join(RAMPS)}"]
+            f"wrdata {RAMP_FILE} {' '.join(RAMPS)}",
+            *readport.bench_analysis(tied)]
+
+
+def mismatch_deck(record, corner, candidate, samples=readport.MISMATCH_SAMPLES):
+    """Read stacks of the mismatch samples at one corner, mismatch on."""
+    parameters = "\n".join(f".param {name} = {value:.6g}"
+                           for name, value in candidate.parameters().items())
+    lines = [f"read-stack mismatch of {record.kit.name} at {corner.name}",
+             model_header(record.kit.name, corner.process, corner.temp, mismatch=True).rstrip(),
+             ".option noinit",
+             parameters,
+             f".param vdd = {corner.vdd:.6g}",
+             ".param vcim = {vdd*ratio}",
+             *readport.mismatch_lines(record.kit, samples),
+             ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # ---- Corner figures --------------------------------------------------------
@@ -282,6 +300,8 @@ class CornerFigures:
     read_current: float
     tail: float
     m7_threshold: float
+    narrow_current: float = 0.0
+    lines: object = None        # readport.LineFigures
     notes: tuple = ()
 
     @property
@@ -292,6 +312,16 @@ class CornerFigures:
     def overdrive(self):
         return self.vdd_cim - self.tail - self.m7_threshold
 
+    @property
+    def narrow_share(self):
+        """Read current with M7 at the minimum width over the drawn one."""
+        return self.narrow_current / self.read_current
+
+    @property
+    def dip_margin(self):
+        """Least Q of an array cell once RWL rises, less VDD_cim / 2."""
+        return self.lines.q_least - 0.5 * self.vdd_cim
+
 
 def _write(noise, first, second, vdd, notes):
     try:
@@ -301,14 +331,19 @@ def _write(noise, first, second, vdd, notes):
         return None
 
 
-def corner_figures(folder, corner, candidate):
-    """Figures of one corner from the two wrdata files of its run."""
+def corner_figures(folder, corner, candidate, loop_delay, tied=False):
+    """Figures of one corner from the three wrdata files of its run."""
     folder = Path(folder)
     vdd = corner.vdd
     vdd_cim = candidate.ratio * vdd
+    waves = readport.WAVES + ((readport.TIED_WAVE,) if tied else ())
     try:
         data = read_wrdata(folder / BUTTERFLY_FILE, ["v-sweep", *BUTTERFLY])
         ramps = read_wrdata(folder / RAMP_FILE, list(RAMPS))
+        bench = read_wrdata(folder / readport.BENCH_FILE, ["time", *waves])
+        lines = readport.line_figures(*(bench[name] for name in ["time", *readport.WAVES]),
+                                      vdd, loop_delay,
+                                      tied=bench[readport.TIED_WAVE] if tied else None)
         hold = butterfly_snm(*(data[name] for name in BUTTERFLY[0:4])).snm
         read = butterfly_snm(*(data[name] for name in BUTTERFLY[4:8])).snm
         current = -data["i(vrbl)"]
@@ -316,12 +351,15 @@ def corner_figures(folder, corner, candidate):
         threshold = constant_current_threshold(data["v(sgate)"], probe,
                                                CURRENT_PER_SQUARE * candidate.w7 / candidate.l7,
                                                "M7 probe")
-    except (SpiceDataError, SnmError, DeviceError) as error:
+        narrow = float(-data["i(vnarrow)"][0])
+    except (SpiceDataError, SnmError, DeviceError, ReadPortError) as error:
         raise EvaluationError(f"{corner.name}: {error}") from None
+    if not current[0] > 0 or not narrow > 0:
+        raise EvaluationError(f"{corner.name}: a read stack carries no discharge current")
     notes = []
     margin = _write(ramps["v(noise)"], ramps["v(xw0.q)"], ramps["v(xw1.qb)"], vdd, notes)
     return CornerFigures(corner.name, vdd_cim, hold, read, margin, float(current[0]),
-                         float(data["v(stail)"][0]), threshold, tuple(notes))
+                         float(data["v(stail)"][0]), threshold, narrow, lines, tuple(notes))
 
 
 # ---- Persistent ngspice per corner -----------------------------------------
@@ -334,7 +372,8 @@ CHATTER = re.compile(r"^(?:Note: No compatibility mode selected!|Circuit: .*|"
                      r"Doing analysis at TEMP = .*|Using (?:SPARSE 1\.3|KLU) as Direct Linear Solver|"
                      r"No\. of Data Rows : \d+|Reset re-loads circuit .*|"
                      r"Note: Simulation executed from \.control section|Reference value : +\S+|"
-                     r"Checking parameters for BSIM 4\.\d model \S+|Warning: Eta0 = \S+ is negative\.)$")
+                     r"Checking parameters for BSIM 4\.\d model \S+|Warning: (?:Eta0|Nfactor|Pdibl1|Pdibl2) = \S+ is negative\.|"
+                     r"Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.)$")
 PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
 MARKER = "answer"
 
@@ -354,12 +393,14 @@ class CornerProcess:
     def running(self):
         return self.process is not None and self.process.poll() is None
 
+    def deck(self, candidate):
+        return corner_deck(self.record, self.corner, candidate)
+
     def start(self):
         self.stop()
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        start = from_record(self.record)
-        (self.folder / "deck.sp").write_text(corner_deck(self.record, self.corner, start))
+        (self.folder / "deck.sp").write_text(self.deck(from_record(self.record)))
         # ngspice echoes each command through its line editor. Without a
         # terminal width that editor scrolls a line longer than 80 columns
         # and echoes only its tail, so the width is set here, whatever the
@@ -433,18 +474,53 @@ class CornerProcess:
             raise EvaluationError(f"{self.corner.name}: unparsed line '{text}'")
 
     def evaluate(self, candidate):
-        for name in (BUTTERFLY_FILE, RAMP_FILE):
+        for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
             (self.folder / name).unlink(missing_ok=True)
-        commands = [f"alterparam {name} = {value:.6g}"
-                    for name, value in candidate.parameters().items()]
-        self.ask(commands + ["reset"] + analyses())
-        return corner_figures(self.folder, self.corner, candidate)
+        # ngspice keeps every plot of a session, about 25 MB an evaluation
+        # here, so they are dropped once written
+        self.ask(alterations(candidate) + ["reset"] + analyses() + ["destroy all"])
+        return corner_figures(self.folder, self.corner, candidate, self.record.kit.loop_delay)
+
+
+def alterations(candidate):
+    return [f"alterparam {name} = {value:.6g}" for name, value in candidate.parameters().items()]
+
+
+def mismatch_parts(seed, samples=readport.MISMATCH_SAMPLES, parts=MISMATCH_PARTS):
+    """(seed, count) of each part of the mismatch samples."""
+    if samples < parts or samples % parts:
+        raise RefineError(f"{samples} mismatch samples do not split into {parts} parts")
+    return [(seed + index, samples // parts) for index in range(parts)]
+
+
+class MismatchProcess(CornerProcess):
+    """Read stacks of one part of the mismatch samples, in one ngspice.
+
+    ngspice draws new mismatch at every reset, so the seed is set again
+    before each one and every candidate sees the same draw of samples.
+    """
+
+    def __init__(self, record, corner, folder, executable, seed, samples):
+        super().__init__(record, corner, folder, executable)
+        self.seed = seed
+        self.samples = samples
+
+    def deck(self, candidate):
+        return mismatch_deck(self.record, self.corner, candidate, self.samples)
+
+    def evaluate(self, candidate):
+        figures = self.ask(alterations(candidate) + [f"setseed {self.seed}", "reset"]
+                           + readport.mismatch_analysis(self.samples) + ["destroy all"])
+        try:
+            return readport.figures_from(figures, self.samples)
+        except ReadPortError as error:
+            raise EvaluationError(f"mismatch at {self.corner.name}: {error}") from None
 
 
 class Engine:
     """One persistent ngspice per corner, at most cores of them busy at once."""
 
-    def __init__(self, kit_name, folder=None, cores=CORES, record=None):
+    def __init__(self, kit_name, folder=None, cores=CORES, record=None, seed=SEED):
         get_kit(kit_name)
         if not 1 <= cores <= CORES:
             raise RefineError(f"cores must lie from 1 to {CORES}, got {cores}")
@@ -458,6 +534,12 @@ class Engine:
         self.processes = {corner.name: CornerProcess(self.record, corner,
                                                      self.folder / corner.name, executable)
                           for corner in self.corners}
+        slow = next((corner for corner in self.corners if corner.name == MISMATCH_CORNER), None)
+        if slow is None:
+            raise RefineError(f"{kit_name} has no corner {MISMATCH_CORNER} for the mismatch samples")
+        self.mismatch = [MismatchProcess(self.record, slow, self.folder / f"mismatch{index}",
+                                         executable, part_seed, count)
+                         for index, (part_seed, count) in enumerate(mismatch_parts(seed))]
         self.pool = ThreadPoolExecutor(max_workers=cores)
         self.evaluations = 0
         self.restarts = 0
@@ -471,6 +553,8 @@ class Engine:
     def close(self):
         self.pool.shutdown(wait=True)
         for process in self.processes.values():
+            process.stop()
+        for process in self.mismatch:
             process.stop()
 
     def _corner(self, process, candidate):
@@ -488,13 +572,24 @@ class Engine:
         raise RefineError(f"evaluation of {candidate.label()} failed after {RETRIES} "
                           f"restart: {failure}")
 
-    def figures(self, candidate):
-        """CornerFigures of candidate at every corner, by corner name."""
+    def evaluate(self, candidate, spread=True):
+        """CornerFigures of candidate at every corner, by corner name, and the
+        read-stack Spread of the mismatch samples, or None without spread."""
         futures = {name: self.pool.submit(self._corner, process, candidate)
                    for name, process in self.processes.items()}
+        parts = ([self.pool.submit(self._corner, process, candidate) for process in self.mismatch]
+                 if spread else [])
         result = {name: future.result() for name, future in futures.items()}
+        currents = [current for part in parts for current in part.result()]
+        try:
+            spread = readport.stack_spread(currents) if spread else None
+        except ReadPortError as error:
+            raise RefineError(f"mismatch of {candidate.label()}: {error}") from None
         self.evaluations += 1
-        return result
+        return result, spread
+
+    def figures(self, candidate):
+        return self.evaluate(candidate, spread=False)[0]
 
 
 # ---- Scores ----------------------------------------------------------------
@@ -505,10 +600,20 @@ class Score:
     candidate: Candidate
     figures: dict
     shortfalls: tuple           # (row, amount as a share of its scale)
+    spread: object = None       # readport.Spread of the port step
 
     @property
     def feasible(self):
         return not self.shortfalls
+
+    @property
+    def binding(self):
+        """True when a specification row or the beta floor is missed."""
+        return any(row.startswith(BINDING) for row, _ in self.shortfalls)
+
+    @property
+    def shortfall(self):
+        return sum(amount for _, amount in self.shortfalls)
 
     @property
     def primary(self):
@@ -519,11 +624,12 @@ class Score:
         return self.candidate.core_area if self.step == "core" else self.candidate.area
 
     def key(self):
-        return (not self.feasible, self.primary, round(self.area, 6), self.candidate)
+        return (self.binding, not self.feasible, round(self.shortfall, 9), self.primary,
+                round(self.area, 6), self.candidate)
 
     def value(self):
         if not self.feasible:
-            return PENALTY + sum(amount for _, amount in self.shortfalls)
+            return PENALTY * (2 if self.binding else 1) + self.shortfall
         if self.step == "core":
             return self.area
         return self.primary + AREA_WEIGHT * self.area
@@ -539,12 +645,17 @@ class Score:
 
 
 def choose(scores):
-    """Best score whatever the order: feasible first, then VDD_cim, then area."""
+    """Best score whatever the order: feasible first, then VDD_cim, then area.
+
+    When no candidate meets every row, the one that meets the specification
+    rows and misses the read-port budgets by the least is taken, and its
+    shortfalls are reported with it.
+    """
     scores = list(scores)
     if not scores:
         raise RefineError("no candidates were scored")
     best = min(scores, key=Score.key)
-    if not best.feasible:
+    if best.binding:
         rows = ", ".join(row for row, _ in best.shortfalls[:3])
         raise RefineError(f"no feasible candidate in step {best.step} "
                           f"(closest misses {rows})")
@@ -570,7 +681,49 @@ def core_shortfalls(candidate, figures, floors):
     return tuple(shortfalls)
 
 
-def port_shortfalls(candidate, figures, floors, kit):
+@dataclass(frozen=True)
+class ReadRows:
+    """Read-port rows of one candidate at the swing chosen for it.
+
+    swing is the least detector swing whose least step meets the kit's
+    target at every corner, or the greatest swing when none does. Each
+    worst entry is (value, corner).
+    """
+    swing: float
+    feasible_swing: bool
+    least_step: tuple
+    largest_step: tuple         # step less vdd / 16, greatest over the corners
+    tracking: tuple             # greatest |tracking error| in steps, signed
+    dip: tuple                  # least level of Q less the dip floor
+    narrow_step: tuple          # least step with M7 at the minimum width
+    mismatch: float             # steps at 3 sigma, k = 7
+
+
+def read_rows(figures, spread, kit):
+    lines = {name: corner.lines for name, corner in figures.items()}
+    swing = readport.least_swing(lines, kit.step_target + STEP_GUARD)
+    feasible = swing is not None
+    if not feasible:
+        reached = [swing for swing in readport.SWINGS
+                   if all(entry.trip(swing) is not None for entry in lines.values())]
+        if not reached:
+            return ReadRows(readport.SWINGS[-1], False, (None, None), (None, None),
+                            (None, None), (None, None), (None, None),
+                            readport.mismatch_steps(spread.sigma) if spread else None)
+        swing = max(reached, key=lambda value: readport.least_step(lines, value)[0])
+    trips = {name: lines[name].trip(swing) for name in figures}
+    over = {name: trips[name].step - LARGEST_SHARE * lines[name].vdd for name in figures}
+    tracking = {name: trips[name].tracking for name in figures}
+    dip = {name: corner.dip_margin - 0.5 * corner.hold_snm for name, corner in figures.items()}
+    narrow = {name: trips[name].step * corner.narrow_share for name, corner in figures.items()}
+    worst_tracking, _ = greatest({name: abs(value) for name, value in tracking.items()})
+    return ReadRows(swing, feasible, readport.least_step(lines, swing),
+                    greatest(over)[::-1], (tracking[worst_tracking], worst_tracking),
+                    least(dip)[::-1], least(narrow)[::-1],
+                    readport.mismatch_steps(spread.sigma) if spread else None)
+
+
+def port_shortfalls(candidate, figures, spread, floors, kit):
     shortfalls = []
     width = M7_WIDTH_FACTOR * kit.min_width
     if candidate.w7 < width - 1e-9:
@@ -585,14 +738,33 @@ def port_shortfalls(candidate, figures, floors, kit):
                floors["hold_snm_vs_6t"] + SNM_GUARD, hold)
         _short(shortfalls, f"write_margin at {name}", corner.write_margin,
                write + WRITE_GUARD, write)
-    low, high = READ_WINDOW
-    guard = READ_GUARD * (high - low)
-    current = figures[NOMINAL].read_current
-    _short(shortfalls, f"read current at {NOMINAL}", current, low + guard, low)
-    _short(shortfalls, f"read current at {NOMINAL}", -current, -(high - guard), high)
     _short(shortfalls, f"M7 overdrive at {OVERDRIVE_CORNER}",
            figures[OVERDRIVE_CORNER].overdrive, OVERDRIVE_FLOOR + OVERDRIVE_GUARD,
            OVERDRIVE_FLOOR)
+
+    # read port on whole cells
+    rows = read_rows(figures, spread, kit)
+    target = kit.step_target
+    step, corner = rows.least_step
+    if step is None:
+        shortfalls.append(("detector trip within the run", 1.0))
+    else:
+        _short(shortfalls, f"least step at {corner}", step, target + STEP_GUARD, target)
+        over, corner = rows.largest_step
+        _short(shortfalls, f"largest step at {corner}", -over, STEP_GUARD, target)
+        error, corner = rows.tracking
+        _short(shortfalls, f"tracking error at {corner}", -abs(error),
+               -(TRACKING_LIMIT - TRACKING_GUARD), TRACKING_LIMIT)
+        margin, corner = rows.dip
+        _short(shortfalls, f"dip of Q at {corner}", margin, DIP_GUARD, hold)
+        narrow, corner = rows.narrow_step
+        _short(shortfalls, f"narrow M7 step at {corner}", -narrow,
+               -(floors["rbl_step"] - STEP_GUARD), floors["rbl_step"])
+    if spread is None:
+        shortfalls.append(("read-port mismatch not sampled", 1.0))
+    else:
+        _short(shortfalls, f"read-port mismatch at {MISMATCH_CORNER}", -rows.mismatch,
+               -(MISMATCH_LIMIT - MISMATCH_GUARD), MISMATCH_LIMIT)
     return tuple(shortfalls)
 
 
@@ -637,12 +809,13 @@ class Search:
     def score(self, candidate):
         if candidate in self.scores:
             return self.scores[candidate]
-        figures = self.engine.figures(candidate)
+        figures, spread = self.engine.evaluate(candidate, spread=self.step == "port")
         if self.step == "core":
             shortfalls = core_shortfalls(candidate, figures, self.floors)
         else:
-            shortfalls = port_shortfalls(candidate, figures, self.floors, self.engine.record.kit)
-        result = Score(self.step, candidate, figures, shortfalls)
+            shortfalls = port_shortfalls(candidate, figures, spread, self.floors,
+                                         self.engine.record.kit)
+        result = Score(self.step, candidate, figures, shortfalls, spread)
         self.scores[candidate] = result
         return result
 
@@ -716,7 +889,7 @@ class Search:
                             return
                         budget -= 1
                     score = self.score(candidate)
-                    if score.feasible and score.key() < best.key():
+                    if not score.binding and score.key() < best.key():
                         best, improved = score, True
                         break
 
@@ -737,16 +910,13 @@ def core_variables(bounds, base):
 
 
 def port_variables(bounds, base, kit):
-    # The first-order M7 length floor holds at the record's ratio only, so the
-    # search reaches down to the shortest extracted length and the read window
-    # is checked by simulation.
-    m7_length = bounds["M7.l"]
-    return (Variable("w7", bounds["M7.w"].lower, bounds["M7.w"].upper, base.w7),
-            Variable("l7", min(M7_LENGTHS[0], m7_length.lower), m7_length.upper, base.l7),
-            Variable("w8", bounds["M8.w"].lower, bounds["M8.w"].upper, base.w8),
-            Variable("l8", kit.min_length, M8_LENGTH_SPAN * kit.min_length, base.l8),
-            Variable("ratio", bounds["vdd_cim_ratio"].lower, bounds["vdd_cim_ratio"].upper,
-                     base.ratio))
+    def variable(name, bound, start):
+        entry = bounds[bound]
+        return Variable(name, entry.lower, entry.upper, min(max(start, entry.lower), entry.upper))
+
+    return (variable("w7", "M7.w", base.w7), variable("l7", "M7.l", base.l7),
+            variable("w8", "M8.w", base.w8), variable("l8", "M8.l", base.l8),
+            variable("ratio", "vdd_cim_ratio", base.ratio))
 
 
 @dataclass(frozen=True)
@@ -800,39 +970,25 @@ def refine(engine, bounds, settings=Settings(), log=None):
                   len(core.scores), len(port.scores), engine.evaluations, engine.restarts)
 
 
-# ---- RBL lift --------------------------------------------------------------
+# ---- Design runs ---------------------------------------------------------
 
-def rbl_lift(record, candidate, corner, folder):
-    """Peak rise of RBL over vdd when RWL opens one stored-1 cell on LIFT_LOAD.
+def tracking_run(record, candidate, corners, folder):
+    """CornerFigures at every corner with a third line of tied-gate replicas.
 
-    RBL is precharged to vdd through a switch that opens before RWL rises,
-    and VDDC sits at VDD_cim as in a compute cycle.
+    One fresh ngspice -b run per corner, in its own folder. The lines
+    figures then hold the tracking error of the tied replica beside that of
+    the matched one (design review R11).
     """
-    sized = with_candidate(record, candidate)
-    vdd = corner.vdd
-    vdd_cim = candidate.ratio * vdd
-    drive = {"WBL": vdd, "WBLB": vdd, "WWL": 0.0, "VDDC": vdd_cim,
-             "RBL": (f"c{{name}} {{net}} 0 {LIFT_LOAD:g}\n"
-                     f"s{{name}} {{net}} lift_vdd lift_gate 0 precharge"),
-             "RWL": (f"v{{name}} {{net}} 0 pwl(0 0 {LIFT_WORDLINE:g} 0 "
-                     f"{LIFT_WORDLINE + LIFT_RISE:g} {vdd:.6g})")}
-    lines = [f"RBL lift of one stored-1 cell at {corner.name}",
-             model_header(record.kit.name, corner.process, corner.temp).rstrip(),
-             render(sized, "bitcell_8t"),
-             f"vlift_vdd  lift_vdd  0 {vdd:.6g}",
-             f"vlift_gate lift_gate 0 pwl(0 1 {LIFT_OPEN:g} 1 {LIFT_OPEN + LIFT_RISE:g} 0)",
-             ".model precharge sw vt=0.5 vh=0 ron=100 roff=1e15"]
-    lines += instance("c", "bitcell_8t", drive)
-    lines += [f".ic v(xc.q)={vdd_cim:.6g} v(xc.qb)=0 v(c_rbl)={vdd:.6g}",
-              ".control", *WRDATA_SETUP,
-              f"tran {LIFT_STEP:g} {LIFT_STOP:g} 0 {LIFT_STEP:g}",
-              "wrdata lift.txt v(c_rbl) v(c_rwl)", ".endc", ".end"]
-    run("\n".join(lines) + "\n", folder)
-    data = read_wrdata(Path(folder) / "lift.txt", ["time", "v(c_rbl)", "v(c_rwl)"])
-    after = data["time"] >= LIFT_WORDLINE
-    if not numpy.any(after):
-        raise RefineError("lift transient ends before RWL rises")
-    return float(numpy.max(data["v(c_rbl)"][after]) - vdd)
+    results = {}
+    for corner in corners:
+        place = Path(folder) / corner.name
+        for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
+            (place / name).unlink(missing_ok=True)
+        control = "\n".join(analyses(tied=True))
+        run(corner_deck(record, corner, candidate, control, tied=True), place)
+        results[corner.name] = corner_figures(place, corner, candidate,
+                                              record.kit.loop_delay, tied=True)
+    return results
 
 
 # ---- Record ----------------------------------------------------------------
@@ -855,7 +1011,7 @@ def command_line(kit_name, settings):
     return command
 
 
-def record_text(record, result, lift):
+def record_text(record, result):
     """Record text in the layout of the current record, 10T tables kept as they are."""
     candidate = result.port.candidate
     floors = spec_floors(record.kit.name)
@@ -872,7 +1028,8 @@ def record_text(record, result, lift):
               f"{BETA_FLOOR:g} and the write margin {WRITE_GUARD * 1e3:g} mV over "
               f"{floors['write_margin'] * 1e3:g} mV at every corner, and then frozen. M7, M8 "
               f"and the VDD_cim ratio were then searched for the least VDD_cim with both "
-              f"hold SNM rows {SNM_GUARD * 1e3:g} mV clear at every corner, then for the "
+              f"hold SNM rows {SNM_GUARD * 1e3:g} mV clear and every read-port row of the "
+              f"whole-cell bench and the mismatch samples met at every corner, then for the "
               f"least area. Worst rows of the search over the five corners:")
     lines = ["# " + "-" * 76,
              f"# {name:<13} {record.kit.name.upper()} sizing record of the 8T bitcell",
@@ -881,23 +1038,31 @@ def record_text(record, result, lift):
     lines += ["#"] + ["# " + line for line in textwrap.wrap(search, 76)] + ["#"]
     for row, (value, corner) in rows.items():
         lines.append(f"#   {row:<15} {value * 1e3:7.1f} mV  {corner}")
+    read = read_rows(result.port.figures, result.port.spread, record.kit)
+    lines += read_lines(read, result.port.spread, prefix="#   ")
+    if not result.port.feasible:
+        lines += ["#", "# No candidate met every read-port budget. Missed by the chosen one, as a",
+                  "# share of each row's scale:"]
+        lines += [f"#   {row:<36} {amount:.3f}" for row, amount in result.port.shortfalls]
     lines += ["",
-              f'kit           = "{record.kit.name}"',
-              f"vdd           = {record.vdd:.2f}",
-              f"vdd_cim_ratio = {candidate.ratio:.3f}",
-              'origin        = "two-step search of the refine engine"',
+              f'kit            = "{record.kit.name}"',
+              f"vdd            = {record.vdd:.2f}",
+              f"vdd_cim_ratio  = {candidate.ratio:.3f}",
+              f"detector_swing = {read.swing:.2f}",
+              'origin         = "two-step search of the refine engine"',
               "",
               "# ---- Storage core " + "-" * 58,
               ""]
     for device in CORE:
         lines += _device(device, record.devices[device].type, *candidate.size(device))
-    lines += ["# ---- Read port " + "-" * 61,
-              f"# M7 is at least four minimum widths. At VDD_cim the read stack carries",
-              f"# {tt.read_current * 1e6:.1f} uA at tt, and M7 is {slow.overdrive * 1e3:.0f} mV "
-              f"over threshold at {OVERDRIVE_CORNER}. One stored-1",
-              f"# cell lifts a precharged {LIFT_LOAD * 1e15:g} fF RBL by {lift * 1e3:.0f} mV at "
-              "tt when RWL rises.",
-              ""]
+    port = (f"M7 is at least {M7_WIDTH_FACTOR} minimum widths. At VDD_cim the read stack "
+            f"carries {tt.read_current * 1e6:.1f} uA at tt, and M7 is "
+            f"{slow.overdrive * 1e3:.0f} mV over threshold at {OVERDRIVE_CORNER}. The detector "
+            f"swing is a share of vdd, the least that gives every corner a step of "
+            f"{(record.kit.step_target + STEP_GUARD) * 1e3:g} mV with a loop of "
+            f"{record.kit.loop_delay * 1e12:g} ps.")
+    lines += ["# ---- Read port " + "-" * 61]
+    lines += ["# " + line for line in textwrap.wrap(port, 76)] + [""]
     for device in ("M7", "M8"):
         lines += _device(device, record.devices[device].type, *candidate.size(device))
 
@@ -942,16 +1107,38 @@ def benchmark_candidates(record, count, seed):
     return candidates
 
 
-def fresh_figures(record, corners, candidate, folder, pool):
-    """One ngspice -b run per corner, the models loaded by each."""
-    def one(corner):
-        place = Path(folder) / corner.name
-        for name in (BUTTERFLY_FILE, RAMP_FILE):
-            (place / name).unlink(missing_ok=True)
-        control = "\n".join(analyses())
-        run(corner_deck(record, corner, candidate, control), place)
-        return corner.name, corner_figures(place, corner, candidate)
-    return dict(pool.map(one, corners))
+def fresh_corner(record, corner, candidate, folder):
+    """CornerFigures of one corner from one ngspice -b run in folder."""
+    folder = Path(folder)
+    for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
+        (folder / name).unlink(missing_ok=True)
+    control = "\n".join(analyses())
+    run(corner_deck(record, corner, candidate, control), folder)
+    return corner_figures(folder, corner, candidate, record.kit.loop_delay)
+
+
+def fresh_spread(record, corner, candidate, folder, seed=SEED,
+                 samples=readport.MISMATCH_SAMPLES):
+    """Spread of the mismatch samples from ngspice -b runs in folder, in the
+    parts and with the seeds of the engine."""
+    currents = []
+    for index, (part_seed, count) in enumerate(mismatch_parts(seed, samples)):
+        control = "\n".join([f"setseed {part_seed}", "reset",
+                             *readport.mismatch_analysis(count)])
+        deck = mismatch_deck(record, corner, candidate, count)
+        deck = deck.replace("\n.end\n", f"\n.control\n{control}\n.endc\n.end\n")
+        currents += readport.figures_from(run(deck, Path(folder) / f"part{index}"), count)
+    return readport.stack_spread(currents)
+
+
+def fresh_figures(record, corners, candidate, folder, pool, seed=SEED):
+    """One ngspice -b run per corner and one for the mismatch samples, the
+    models loaded by each."""
+    slow = next(corner for corner in corners if corner.name == MISMATCH_CORNER)
+    spread = pool.submit(fresh_spread, record, slow, candidate, Path(folder) / "mismatch", seed)
+    figures = dict(pool.map(lambda corner: (corner.name, fresh_corner(
+        record, corner, candidate, Path(folder) / corner.name)), corners))
+    return figures, spread.result()
 
 
 def benchmark(kit_name, count, folder, cores=CORES, seed=SEED):
@@ -960,22 +1147,24 @@ def benchmark(kit_name, count, folder, cores=CORES, seed=SEED):
     folder = Path(folder)
 
     begin = time.perf_counter()
-    with Engine(kit_name, folder / "persistent", cores, record) as engine:
-        persistent = [engine.figures(candidates[0])]
+    with Engine(kit_name, folder / "persistent", cores, record, seed) as engine:
+        persistent = [engine.evaluate(candidates[0])]
         loaded = time.perf_counter()
-        persistent += [engine.figures(candidate) for candidate in candidates[1:]]
+        persistent += [engine.evaluate(candidate) for candidate in candidates[1:]]
     persistent_seconds = time.perf_counter() - begin
     # the first evaluation carries the model loads
     steady_seconds = time.perf_counter() - loaded
 
     begin = time.perf_counter()
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        fresh = [fresh_figures(record, engine.corners, candidate, folder / "fresh", pool)
+        fresh = [fresh_figures(record, engine.corners, candidate, folder / "fresh", pool, seed)
                  for candidate in candidates]
     fresh_seconds = time.perf_counter() - begin
 
     difference = 0.0
-    for one, two in zip(persistent, fresh):
+    sigma = 0.0
+    for (one, one_spread), (two, two_spread) in zip(persistent, fresh):
+        sigma = max(sigma, abs(one_spread.sigma - two_spread.sigma))
         for name in one:
             for row in ("hold_snm", "read_snm_6t", "write_margin", "read_current"):
                 first, second = getattr(one[name], row), getattr(two[name], row)
@@ -983,17 +1172,43 @@ def benchmark(kit_name, count, folder, cores=CORES, seed=SEED):
                     raise RefineError(f"{row} at {name}: one engine failed the write")
                 if first is not None and row != "read_current":
                     difference = max(difference, abs(first - second))
+            lines = (one[name].lines, two[name].lines)
+            if len(lines[0].trips) != len(lines[1].trips):
+                raise RefineError(f"{name}: the engines reach different detector swings")
+            difference = max([difference, abs(lines[0].q_least - lines[1].q_least)]
+                             + [abs(first.step - second.step)
+                                for first, second in zip(lines[0].trips, lines[1].trips)])
     return {"count": count, "cores": cores, "persistent_seconds": persistent_seconds,
             "fresh_seconds": fresh_seconds,
             "persistent_rate": 60 * count / persistent_seconds,
             "fresh_rate": 60 * count / fresh_seconds,
             "steady_rate": 60 * (count - 1) / steady_seconds if count > 1 else None,
-            "ratio": fresh_seconds / persistent_seconds, "difference": difference}
+            "ratio": fresh_seconds / persistent_seconds, "difference": difference,
+            "sigma_difference": sigma}
 
 
 # ---- Entry -----------------------------------------------------------------
 
-def format_result(result, lift):
+def read_lines(read, spread, prefix=""):
+    """Read-port rows of a candidate as text lines."""
+    lines = [f"{prefix}{'detector swing':<22} {read.swing:7.2f} vdd"
+             + ("" if read.feasible_swing else "  (no swing meets the step target)")]
+    for label, (value, corner), scale, unit in (
+            ("least step", read.least_step, 1e3, "mV"),
+            ("largest step - vdd/16", read.largest_step, 1e3, "mV"),
+            ("tracking error", read.tracking, 1, "step"),
+            ("dip of Q over floor", read.dip, 1e3, "mV"),
+            ("narrow M7 step", read.narrow_step, 1e3, "mV")):
+        shown = "missing" if value is None else f"{value * scale:7.3g}"
+        lines.append(f"{prefix}{label:<22} {shown:>7} {unit:<4} {corner}")
+    if spread is not None:
+        lines.append(f"{prefix}{'read-port mismatch':<22} {read.mismatch:7.3f} step "
+                     f"{MISMATCH_CORNER}, sigma {spread.sigma * 100:.2f} % of "
+                     f"{spread.samples} samples")
+    return lines
+
+
+def format_result(result):
     lines = [f"seed {result.settings.seed}, {result.settings.cores} cores, "
              f"{result.core_count} core and {result.port_count} port candidates, "
              f"{result.evaluations} evaluations, {result.restarts} restarts",
@@ -1013,8 +1228,21 @@ def format_result(result, lift):
         value, corner = result.port.worst(attribute)
         lines.append(f"worst {row} {value * 1e3:.1f} mV at {corner}")
     lines.append(f"area proxy {result.start.area:.3f} to {result.port.candidate.area:.3f} um2")
-    lines.append(f"RBL lift of one stored-1 cell on {LIFT_LOAD * 1e15:g} fF at {NOMINAL}: "
-                 f"{lift * 1e3:.1f} mV")
+    read = read_rows(result.port.figures, result.port.spread, get_kit(result.kit))
+    lines += read_lines(read, result.port.spread)
+    if not result.port.feasible:
+        lines.append("missed budgets: " + ", ".join(f"{row} ({amount:.3f})"
+                                                   for row, amount in result.port.shortfalls))
+    lines += ["", f"{'corner':<9}{'window ps':>10}{'step mV':>9}{'track':>8}{'Q least V':>11}"
+                  f"{'narrow':>8}"]
+    for name, corner in result.port.figures.items():
+        trip = corner.lines.trip(read.swing)
+        if trip is None:
+            lines.append(f"{name:<9}{'no trip':>10}")
+            continue
+        lines.append(f"{name:<9}{trip.window * 1e12:>10.0f}{trip.step * 1e3:>9.1f}"
+                     f"{trip.tracking:>8.3f}{corner.lines.q_least:>11.3f}"
+                     f"{corner.narrow_share:>8.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -1051,6 +1279,8 @@ def main(argv=None, prog="temsa size"):
                 lines.append(f"persistent after its first evaluation "
                              f"{figures['steady_rate']:.1f} evaluations per minute")
             lines.append(f"largest figure difference {figures['difference'] * 1e3:.3f} mV")
+            lines.append(f"largest read-stack sigma difference "
+                         f"{figures['sigma_difference'] * 100:.4f} % of the mean")
             print("\n".join(lines))
             return 0
 
@@ -1060,18 +1290,17 @@ def main(argv=None, prog="temsa size"):
         out = Path(arguments.out) if arguments.out else ROOT / "sizing" / f"{arguments.kit}.toml"
         record = load_kit(arguments.kit)
         bounds = {entry.name: entry for entry in first_order(arguments.kit, folder / "first_order").bounds}
-        with Engine(arguments.kit, folder / "engine", settings.cores, record) as engine:
+        with Engine(arguments.kit, folder / "engine", settings.cores, record,
+                    settings.seed) as engine:
             result = refine(engine, bounds, settings,
                             log=lambda text: print(text, file=sys.stderr))
-        nominal = next(corner for corner in engine.corners if corner.name == NOMINAL)
-        lift = rbl_lift(record, result.port.candidate, nominal, folder / "lift")
-        text = record_text(record, result, lift)
+        text = record_text(record, result)
         write_record(text, out)
     except (KitError, RecordError, DeviceError, FirstOrderError, SpiceError, SpiceDataError,
-            RefineError) as error:
+            ReadPortError, RefineError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(format_result(result, lift), end="")
+    print(format_result(result), end="")
     print(f"record written to {out}")
     return 0
 

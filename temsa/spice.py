@@ -28,7 +28,7 @@ def pdk_root():
     return root
 
 
-def model_header(kit_name, process, temp):
+def model_header(kit_name, process, temp, mismatch=False):
     """The model load and temperature of one corner, for the top of a deck."""
     kit = get_kit(kit_name)
     if process not in kit.corners:
@@ -36,7 +36,8 @@ def model_header(kit_name, process, temp):
     library = kit.model_library.replace("$PDK_ROOT", pdk_root())
     if not Path(library).is_file():
         raise SpiceError(f"model library {library} not found")
-    return f".lib {library} {process}\n.temp {float(temp):g}\n"
+    section = kit.mismatch_section.format(process=process) if mismatch else process
+    return f".lib {library} {section}\n.temp {float(temp):g}\n"
 
 
 def run(deck, folder, expected=(), may_miss=()):

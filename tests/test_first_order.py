@@ -222,7 +222,7 @@ def test_read_current_matches_simulation(nominal):
     record, corner, table, simulated = nominal
     predicted, tail = first.stack_current(table, record, corner.vdd,
                                           record.vdd_cim_ratio * corner.vdd)
-    assert first.READ_WINDOW[0] < simulated < first.READ_WINDOW[1]
+    assert 1e-6 < simulated < 1e-4
     assert current_agrees(predicted, simulated)
     assert not current_agrees(2 * predicted, simulated)
     assert 0 < tail < 0.1

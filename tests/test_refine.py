@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from temsa import refine
+from temsa import readport, refine
+from temsa.devices import load_corners
 from temsa.first_order import Bound
 from temsa.kits import KitError
 from temsa.record import load, load_kit
@@ -18,17 +19,17 @@ from temsa.refine import (CornerFigures, Engine, RefineError, Score, Search, Set
 
 CASES = Path(__file__).parent / "cases"
 
-# First-order bounds of sky130 as printed by python -m temsa.first_order on
-# the refined record (doc/first_order_sky130.txt), so that the searches here
-# need no device extraction.
+# First-order bounds of sky130 as printed by python -m temsa.first_order,
+# so that the searches here need no device extraction.
 BOUNDS = {entry.name: entry for entry in (
     Bound("M1.w", 0.84, 0.84, 1.26, 0.84, ""),
     Bound("M2.w", 0.42, 0.42, 0.60, 0.42, ""),
     Bound("M5.w", 0.42, 0.42, 0.63, 0.42, ""),
-    Bound("M7.w", 1.68, 1.68, 3.531, 1.68, ""),
-    Bound("M7.l", 9.79, 9.414, 20.0, 9.79, ""),
-    Bound("M8.w", 0.42, 0.42, 0.84, 0.42, ""),
-    Bound("vdd_cim_ratio", 0.725, 0.524, 0.733, 0.725, ""),
+    Bound("M7.w", 0.84, 0.84, 1.68, 0.84, ""),
+    Bound("M7.l", 1.0, 0.15, 3.0, 1.0, ""),
+    Bound("M8.w", 0.84, 0.42, 1.26, 0.84, ""),
+    Bound("M8.l", 0.3, 0.15, 0.3, 0.3, ""),
+    Bound("vdd_cim_ratio", 0.725, 0.427, 1.0, 0.725, ""),
 )}
 
 
@@ -62,17 +63,19 @@ def port_search(engine, start):
 # ---- Real ngspice ----------------------------------------------------------
 
 def test_least_ratio_wins_in_either_order(engine, start):
-    # M7 at 12 um keeps the read current of both inside the window at tt
-    high = dataclasses.replace(start, l7=12.0, ratio=0.76)
-    low = dataclasses.replace(start, l7=12.0, ratio=0.73)
+    # Both candidates meet the specification rows, so the one that misses the
+    # read-port budgets by less wins, then the lower ratio.
+    high = dataclasses.replace(start, ratio=round(start.ratio + 0.02, 3))
     forward = port_search(engine, start)
     backward = port_search(engine, start)
-    one = [forward.score(high), forward.score(low)]
-    two = [backward.score(low), backward.score(high)]
-    assert all(score.feasible for score in one + two)
-    assert choose(one).candidate == low
-    assert choose(two).candidate == low
+    one = [forward.score(high), forward.score(start)]
+    two = [backward.score(start), backward.score(high)]
+    assert not any(score.binding for score in one + two)
+    best = min(one, key=Score.key).candidate
+    assert choose(one).candidate == best
+    assert choose(two).candidate == best
     assert choose(one).figures == choose(two).figures
+    assert choose(one).spread == choose(two).spread
 
 
 def test_infeasible_candidate(engine, start):
@@ -112,12 +115,12 @@ def test_long_command_without_a_terminal(monkeypatch, tmp_path):
 def test_short_search_writes_a_loadable_record(engine, tmp_path):
     settings = Settings(core_trials=1, core_iterations=1, port_trials=2, port_iterations=1)
     result = refine.refine(engine, BOUNDS, settings)
-    assert result.core.feasible and result.port.feasible
+    assert result.core.feasible and not result.port.binding
     core = ("w1", "w2", "w5", "l1", "l2", "l5")
     assert ([getattr(result.port.candidate, name) for name in core]
             == [getattr(result.core.candidate, name) for name in core])
     record = load_kit("sky130")
-    text = refine.record_text(record, result, 0.1)
+    text = refine.record_text(record, result)
     path = refine.write_record(text, tmp_path / "sky130.toml")
     written = load(path)
     assert written.vdd_cim_ratio == pytest.approx(result.port.candidate.ratio)
@@ -171,35 +174,124 @@ def test_no_ngspice(monkeypatch, tmp_path):
 
 # ---- Scoring without ngspice ------------------------------------------------
 
-def figures(name, hold=0.45, read=0.40, write=0.38, current=8e-6):
-    return CornerFigures(name, 1.3, hold, read, write, current, 0.02, 0.6)
+CORNERS = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98, "sf_cold": 1.62, "fs_hot": 1.62}
+RATIO = 0.725
+SPREAD = readport.Spread(200, 20e-6, 0.015)
 
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+def lines(vdd, step=0.080, tracking=0.0, q_least=None, hold=0.45):
+    """Every swing trips with the same step. Q is 100 mV clear of its floor."""
+    if q_least is None:
+        q_least = 0.5 * RATIO * vdd + 0.5 * hold + 0.100
+    trips = tuple(readport.Trip(swing, 200e-12, tracking, step) for swing in readport.SWINGS)
+    return readport.LineFigures(vdd, trips, q_least)
+
+
+def figures(name, hold=0.45, read=0.40, write=0.38, narrow=0.40, **keywords):
+    vdd = CORNERS[name]
+    return CornerFigures(name, RATIO * vdd, hold, read, write, 20e-6, 0.02, 0.6,
+                         narrow * 20e-6, lines(vdd, hold=hold, **keywords))
+
+
+def good():
+    return {name: figures(name) for name in CORNERS}
+
+
+def rows(candidate, table, spread=SPREAD):
+    kit = load_kit("sky130").kit
+    return [row for row, _ in port_shortfalls(candidate, table, spread, spec_floors("sky130"), kit)]
 
 
 def test_no_hold_eye_and_failed_write_are_infeasible(start):
-    kit = load_kit("sky130").kit
-    floors = spec_floors("sky130")
-    good = {name: figures(name) for name in CORNERS}
-    assert port_shortfalls(start, good, floors, kit) == ()
-    closed = dict(good, sf_cold=figures("sf_cold", hold=-0.05))
-    rows = [row for row, _ in port_shortfalls(start, closed, floors, kit)]
-    assert rows == ["hold eye at sf_cold"]
-    failed = dict(good, fs_hot=figures("fs_hot", write=None))
-    rows = [row for row, _ in port_shortfalls(start, failed, floors, kit)]
-    assert rows == ["write_margin at fs_hot"]
-    assert not Score("port", start, failed, tuple(rows)).feasible
+    assert rows(start, good()) == []
+    closed = dict(good(), sf_cold=figures("sf_cold", hold=-0.05))
+    assert rows(start, closed) == ["hold eye at sf_cold"]
+    failed = dict(good(), fs_hot=figures("fs_hot", write=None))
+    assert rows(start, failed) == ["write_margin at fs_hot"]
+    score = Score("port", start, failed, (("write_margin at fs_hot", 1.0),))
+    assert not score.feasible and score.binding
 
 
-def test_read_window_and_narrow_m7(start):
+def test_narrow_m7(start):
+    narrow = dataclasses.replace(start, w7=0.83)
+    assert rows(narrow, good()) == ["M7 width"]
+
+
+@pytest.mark.parametrize("step, passes", [(0.065, True), (0.0649, False)])
+def test_least_step_edge(start, step, passes):
+    table = dict(good(), sf_cold=figures("sf_cold", step=step))
+    expected = [] if passes else ["least step at sf_cold"]
+    # the narrow step is 40 % of the least step, inside its bound either way
+    assert rows(start, table) == expected
+
+
+@pytest.mark.parametrize("step, passes", [(0.11874, True), (0.11876, False)])
+def test_largest_step_edge(start, step, passes):
+    # vdd / 16 at 1.98 V is 123.75 mV, less the 5 mV guard
+    table = dict(good(), ff_hot=figures("ff_hot", step=step))
+    assert rows(start, table) == ([] if passes else ["largest step at ff_hot"])
+
+
+@pytest.mark.parametrize("error, passes", [(0.0799, True), (0.0801, False),
+                                           (-0.0799, True), (-0.0801, False)])
+def test_tracking_edge(start, error, passes):
+    table = dict(good(), ss_cold=figures("ss_cold", tracking=error))
+    assert rows(start, table) == ([] if passes else ["tracking error at ss_cold"])
+
+
+@pytest.mark.parametrize("clear, passes", [(0.0101, True), (0.0099, False)])
+def test_dip_edge(start, clear, passes):
+    # least Q must lie half the hold SNM and the 10 mV guard over VDD_cim / 2
+    floor = 0.5 * RATIO * 1.80 + 0.5 * 0.45
+    table = dict(good(), tt=figures("tt", q_least=floor + clear))
+    assert rows(start, table) == ([] if passes else ["dip of Q at tt"])
+
+
+@pytest.mark.parametrize("share, passes", [(0.4374, True), (0.4376, False)])
+def test_narrow_step_edge(start, share, passes):
+    # every corner steps 80 mV, so the narrow M7 must bring one under 35 mV
+    table = {name: figures(name, narrow=share) for name in CORNERS}
+    assert rows(start, table) == ([] if passes else ["narrow M7 step at tt"])
+
+
+@pytest.mark.parametrize("sigma, passes", [(0.01750, True), (0.01752, False)])
+def test_mismatch_edge(start, sigma, passes):
+    # 3 sigma times 3.43 must stay under 0.18 step
+    spread = readport.Spread(200, 20e-6, sigma)
+    assert rows(start, good(), spread) == ([] if passes else ["read-port mismatch at ss_cold"])
+    assert rows(start, good(), None) == ["read-port mismatch not sampled"]
+
+
+def test_no_trip_is_a_shortfall(start):
+    table = dict(good(), ss_cold=dataclasses.replace(
+        figures("ss_cold"), lines=readport.LineFigures(1.62, (), 1.0)))
+    assert rows(start, table) == ["detector trip within the run"]
+
+
+@pytest.mark.parametrize("order", [list(CORNERS), list(reversed(CORNERS))])
+def test_worst_corners_in_either_order(start, order):
+    table = dict(good(), ss_cold=figures("ss_cold", tracking=-0.06, step=0.070),
+                 fs_hot=figures("fs_hot", tracking=0.05, q_least=0.9, narrow=0.3),
+                 ff_hot=figures("ff_hot", step=0.110))
+    table = {name: table[name] for name in order}
     kit = load_kit("sky130").kit
-    floors = spec_floors("sky130")
-    high = {name: figures(name, current=9.8e-6) for name in CORNERS}
-    assert [row for row, _ in port_shortfalls(start, high, floors, kit)] == ["read current at tt"]
-    narrow = dataclasses.replace(start, w7=1.26)
-    good = {name: figures(name) for name in CORNERS}
-    assert [row for row, _ in port_shortfalls(narrow, good, floors, kit)] == ["M7 width"]
+    read = refine.read_rows(table, SPREAD, kit)
+    assert read.swing == 0.25
+    assert read.least_step == (pytest.approx(0.070), "ss_cold")
+    assert read.largest_step == (pytest.approx(0.110 - 1.98 / 16), "ff_hot")
+    assert read.tracking == (pytest.approx(-0.06), "ss_cold")
+    assert read.dip[1] == "fs_hot"
+    assert read.narrow_step == (pytest.approx(0.080 * 0.3), "fs_hot")
+
+
+def test_budget_miss_is_chosen_over_a_binding_miss(start):
+    budget = Score("port", start, {}, (("tracking error at ss_cold", 0.5),))
+    binding = Score("port", dataclasses.replace(start, ratio=0.70), {},
+                    (("hold_snm_vs_6t at fs_hot", 0.01),))
+    assert choose([budget, binding]) is budget
+    assert choose([binding, budget]) is budget
+    with pytest.raises(RefineError, match="no feasible candidate"):
+        choose([binding])
 
 
 def test_port_step_varies_only_the_read_port_and_ratio(start):
@@ -260,3 +352,36 @@ def test_grid_descent_stops_at_its_count():
     search = grid_search(ratio_floor=0.55, width_floor=1.68)
     search.grid_descent(3)
     assert search.engine.calls == 1 + 3
+
+
+# ---- Whole-cell bench output -----------------------------------------------
+
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory, start):
+    record = load_kit("sky130")
+    nominal = next(corner for corner in load_corners("sky130") if corner.name == "tt")
+    folder = tmp_path_factory.mktemp("bench")
+    figures = refine.fresh_corner(record, nominal, start, folder)
+    return nominal, folder, figures
+
+
+def test_bench_figures(bench_run, start):
+    nominal, folder, figures = bench_run
+    assert figures.lines.trips
+    assert 0 < figures.narrow_share < 1
+    again = refine.corner_figures(folder, nominal, start, load_kit("sky130").kit.loop_delay)
+    assert again == figures
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "not found"),
+    (lambda path: path.write_text(path.read_text() + "9 abc 1 1 1\n"), "not a number"),
+    (lambda path: path.write_text(path.read_text().splitlines()[0] + "\n"), "data rows"),
+])
+def test_missing_or_garbled_bench_output_fails(bench_run, start, tmp_path, damage, message):
+    nominal, folder, _ = bench_run
+    for name in (refine.BUTTERFLY_FILE, refine.RAMP_FILE, readport.BENCH_FILE):
+        shutil.copy(folder / name, tmp_path / name)
+    damage(tmp_path / readport.BENCH_FILE)
+    with pytest.raises(refine.EvaluationError, match=message):
+        refine.corner_figures(tmp_path, nominal, start, load_kit("sky130").kit.loop_delay)

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# readchecks.py   read-port figures against hand calculations and reruns
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from temsa import readport
+from temsa.checks import CheckError, compare
+from temsa.spice import model_header, run
+
+SIGMA_TOLERANCE    = 0.20     # relative, hand sigma against the samples
+TRACKING_TOLERANCE = 0.02     # steps
+STEP_TOLERANCE     = 0.01     # relative
+DIP_TOLERANCE      = 0.002    # V
+NUDGE              = 0.002    # V, gate step of the sensitivity runs
+
+# Threshold mismatch of the kit's core nfet as its model draws it: the
+# standard deviation is sw_mm_vth0 / sqrt(W L) times a geometry factor, with
+# W and L in um (continuous models, subcircuit sky130_fd_pr__nfet_01v8).
+VTH_MISMATCH = {
+    "sky130": (3.356e-3,
+               lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
+               * (0.001 * 56 / (w * l) + 0.999)),
+}
+
+
+@dataclass(frozen=True)
+class Sensitivity:
+    current: float      # A
+    m7: float           # A/V, read current per volt on the gate of M7
+    m8: float           # A/V, the same on the gate of M8
+
+
+def threshold_sigma(kit_name, width, length):
+    """Standard deviation of the threshold of one nfet, in V."""
+    if kit_name not in VTH_MISMATCH:
+        raise CheckError(f"no threshold mismatch model for kit '{kit_name}'")
+    if not width > 0 or not length > 0:
+        raise CheckError(f"device {width!r}/{length!r} has no area")
+    value, factor = VTH_MISMATCH[kit_name]
+    return value * factor(width, length) / math.sqrt(width * length)
+
+
+def hand_sigma(kit_name, sizes, sensitivity):
+    """Relative sigma of the read-stack current from each threshold's sigma.
+
+    A threshold shift acts as the opposite shift of the device's gate, so
+    each device adds its gate sensitivity times its threshold sigma.
+    """
+    (w7, l7), (w8, l8) = sizes
+    if not sensitivity.current > 0:
+        raise CheckError("the read stack carries no current")
+    spread = math.hypot(sensitivity.m7 * threshold_sigma(kit_name, w7, l7),
+                        sensitivity.m8 * threshold_sigma(kit_name, w8, l8))
+    return spread / sensitivity.current
+
+
+def stack_sensitivity(record, corner, candidate, folder):
+    """Read current and its gate sensitivities, one ngspice run, no mismatch."""
+    kit = record.kit
+    vdd = corner.vdd
+    vcim = candidate.ratio * vdd
+    lines = [f"read-stack sensitivity at {corner.name}",
+             model_header(kit.name, corner.process, corner.temp).rstrip()]
+    cases = {"base": (vcim, vdd), "gate7": (vcim + NUDGE, vdd), "gate8": (vcim, vdd + NUDGE)}
+    for name, (gate7, gate8) in cases.items():
+        lines += [f"vd_{name} d_{name} 0 {vdd:.6g}",
+                  f"vq_{name} q_{name} 0 {gate7:.6g}",
+                  f"vw_{name} w_{name} 0 {gate8:.6g}",
+                  f"xm7_{name} d_{name} q_{name} t_{name} 0 {kit.nfet} "
+                  f"W={candidate.w7:g} L={candidate.l7:g}",
+                  f"xm8_{name} t_{name} w_{name} 0 0 {kit.nfet} W={candidate.w8:g} L={candidate.l8:g}"]
+    lines += [".control", "op"]
+    for name in cases:
+        lines += [f"let i_{name} = -i(vd_{name})", f'echo "@i_{name} = $&i_{name}"']
+    lines += [".endc", ".end"]
+    figures = run("\n".join(lines) + "\n", folder, expected=[f"i_{name}" for name in cases])
+    base = figures["i_base"]
+    return Sensitivity(base, (figures["i_gate7"] - base) / NUDGE,
+                       (figures["i_gate8"] - base) / NUDGE)
+
+
+def check_stack_sigma(record, corner, candidate, spread, folder, tolerance=SIGMA_TOLERANCE):
+    """Sigma of the mismatch samples against the hand sigma from the model."""
+    sensitivity = stack_sensitivity(record, corner, candidate, folder)
+    reference = hand_sigma(record.kit.name, ((candidate.w7, candidate.l7),
+                                             (candidate.w8, candidate.l8)), sensitivity)
+    return compare(f"read-stack sigma at {corner.name}", spread.sigma, reference, tolerance, "")
+
+
+# ---- Whole-cell bench read again by ngspice --------------------------------
+
+def measure_lines(swing, vdd, loop_delay):
+    """meas lines that read the trip, tracking, step and dip in ngspice."""
+    level = (1 - swing) * vdd
+    cells = readport.CELLS_PER_LINE
+    return [f"meas tran t_start when v({readport.WORDLINE})={0.5 * vdd:.6g} rise=1",
+            f"meas tran t_trip when v({readport.TIMING})={level:.6g} fall=1",
+            f"meas tran v_trip find v({readport.ARRAY}) at=t_trip",
+            f"let t_open = t_trip + {loop_delay:g}",
+            f"meas tran v_open find v({readport.ARRAY}) at=t_open",
+            f"meas tran q_least min v(xrpa0.q) from=t_start to={readport.BENCH_STOP:g}",
+            f"let step_again = ({vdd:.6g} - v_open) / {cells}",
+            f"let tracking_again = (v_trip - {level:.6g}) / step_again",
+            'echo "@step_again = $&step_again"',
+            'echo "@tracking_again = $&tracking_again"',
+            'echo "@q_least_again = $&q_least"']
+
+
+def check_lines(record, corner, candidate, swing, figures, folder):
+    """Tracking, step and dip of one corner against a fresh run read by meas.
+
+    figures is the engine's CornerFigures of the same candidate and corner.
+    Returns the three CheckResults.
+    """
+    from temsa.refine import corner_deck
+
+    trip = figures.lines.trip(swing)
+    if trip is None:
+        raise CheckError(f"{corner.name}: the engine's run does not trip at swing {swing:g}")
+    loop = record.kit.loop_delay
+    control = "\n".join([*readport.bench_analysis()[:1], *measure_lines(swing, corner.vdd, loop)])
+    values = run(corner_deck(record, corner, candidate, control), Path(folder),
+                 expected=("step_again", "tracking_again", "q_least_again"))
+    return (compare(f"tracking error at {corner.name}", trip.tracking, values["tracking_again"],
+                    TRACKING_TOLERANCE, "step", absolute=True),
+            compare(f"step at {corner.name}", trip.step, values["step_again"], STEP_TOLERANCE, "V"),
+            compare(f"least Q at {corner.name}", figures.lines.q_least, values["q_least_again"],
+                    DIP_TOLERANCE, "V", absolute=True))

@@ -8,9 +8,9 @@ The first block, the SKY130 8T bitcell, is built from its sizing record (sizing/
     temsa size --kit sky130
     temsa table1 --kit sky130
 
-`temsa size` writes the sizing record; the committed record was written by it with seed 130, as the document Sizing refinement on SKY130 in doc/ describes. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation.
+`temsa size` writes the sizing record; the committed record was written by it with seed 130, as the document Sizing refinement on SKY130 in doc/ describes. It scores the read port on a bench of whole cells (eight bitcell_8t against eight replica_8t) and on mismatch samples of the read stack. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation, and `python -m temsa.readruns --kit sky130` repeats the read-port runs of the record for the datasheet.
 
-`make doc` writes both outputs to doc/. The rest of the column is not built yet, and signoff/pending lists every open item.
+`make doc` writes these outputs to doc/. The rest of the column is not built yet, and signoff/pending lists every open item.
 
 ## 1. Tools
 
