@@ -32,6 +32,7 @@ PRECHARGE_WIDTH = 1.0            # um, at the kit's least length
 ACCESS_STOP     = 200e-6         # s, access transient
 ACCESS_STEP     = 200e-9         # s, largest step, so at least 1000 steps
 ACCESS_RELTOL   = 1e-4
+OP_ITERATIONS   = 2000           # Newton iterations of the final operating point
 ACCESS_DROP     = 0.1            # V, bitline drop that ends the access time
 BITLINE_FF      = 40.0           # fF, read bitline estimate of the column
 # The precharge device holds the bitline at the supply until its release,
@@ -431,7 +432,9 @@ def cells_deck(record, process, temp, points, bitline_ff=BITLINE_FF):
 
     # The operating points run last, with gmin and abstol lowered to 1e-15.
     # At the default gmin of 1 pS the hold current of the 8T storing 1 came
-    # out 45 % high at 1.37 V.
+    # out 45 % high at 1.37 V. Newton gets OP_ITERATIONS before ngspice falls
+    # back to gmin stepping, which drops the nodesets and left every copy at
+    # the metastable point (6T at 1.8 V beside an 8T with M7 0.84/1.93).
     lines += [".control",
               *WRDATA_SETUP,
               f"dc vsweep 0 1 {SWEEP_STEP}",
@@ -441,7 +444,7 @@ def cells_deck(record, process, temp, points, bitline_ff=BITLINE_FF):
               f"option reltol={ACCESS_RELTOL:g}",
               f"tran {WORDLINE_RISE:g} {ACCESS_STOP:g} 0 {ACCESS_STEP:g}",
               f"wrdata access.txt {vectors('access')}",
-              "option gmin=1e-15 abstol=1e-15",
+              f"option gmin=1e-15 abstol=1e-15 itl1={OP_ITERATIONS}",
               "op"]
     lines += [line for piece in pieces for line in piece["echoes"]]
     lines += [".endc", ".end"]
