@@ -21,6 +21,12 @@ The netlist, the benches and the layout are generated from
 ``sizing/sky130.toml`` by ``cells/generate.py`` and ``python -m
 temsa.layout``. Device names follow Fig. 3(b) of the reference paper.
 
+replica_8t is the timing replica of the column. It has the devices and sizes
+of bitcell_8t with QB tied to VSS, so its own M4 holds Q at VDDC as in an
+array cell storing 1, and the gate of its M7 dips with Q when RWL rises. It
+has the same ports. Its schematic is generated beside the array cell from the
+same record, and its layout is not drawn yet.
+
 2. Ports
 ========
 
@@ -45,7 +51,8 @@ netlist (``xdut.q``).
 =========
 
 The sizing was written by the refinement (``python -m temsa.refine --kit
-sky130``, seed 130), which kept the first-order core and shortened M7; the run
+sky130``, seed 130), which kept the first-order core and sized the read port
+on a bench of whole cells and on mismatch samples of the read stack. The run
 and its search are described in the document Sizing refinement on SKY130. The
 table gives the drawn sizes.
 
@@ -55,16 +62,15 @@ device type   W / L, um function
 M1, M3 nfet   0.84/0.15 pull-down
 M2, M4 pfet   0.42/0.15 pull-up
 M5, M6 nfet   0.42/0.15 write access
-M7     nfet   1.68/9.79 read pull-down, sets the read current
-M8     nfet   0.42/0.15 read access switch
+M7     nfet   0.84/1.93 read pull-down, sets most of the read current
+M8     nfet   0.42/0.30 read access switch
 ====== ====== ========= ==========================
 
-The VDD_cim ratio is 0.725, so VDD_cim is 1.305 V at 1.80 V (1.368 V at the
-first-order ratio of 0.76). The refinement took the least ratio at which both
-hold SNM rows clear their limits by 10 mV at all five corners; fs_hot binds,
-with the hold SNM 13.6 mV over the 6T read SNM. M7's length then holds the
-read current of M7 and M8 at 9.64 uA at tt, 7.45 uA at ss_cold, 10.61 uA at
-ff_hot and 5.12 uA at fs_hot (schematic, from the same run).
+The VDD_cim ratio is 0.780, so VDD_cim is 1.404 V at 1.80 V, and the
+detector swing of the column is 0.25 vdd. The read stack carries 23.6 uA at
+tt, 17.7 uA at ss_cold, 26.7 uA at ff_hot and 12.8 uA at fs_hot (schematic,
+DC with RBL at vdd, from the same run). Two read-port budgets are missed by
+the chosen sizing and stay open (section 5).
 
 4. Measurements
 ===============
@@ -87,43 +93,90 @@ have fallen, as the column's comparator would see it.
 ==========
 
 The figures below are from ``signoff run signoff/cim_column_sky130.toml`` on
-the tree of the commit that brought in the refined record, on the netlist that Magic extracted from
-the generated layout (parasitics "c"). The cell passes drc, lvs and pex.
+the tree of the commit that brought in the resized read port, on the netlist
+that Magic extracted from the generated layout (parasitics "c"). The cell
+passes drc, lvs and pex.
 
 ================ ========= ======= ========== =========
 row              limit     worst   corner     state
 ================ ========= ======= ========== =========
-hold_snm         120 mV    421.7   sf_cold    met
-hold_snm_vs_6t   0 mV      13.6    fs_hot     met
-write_margin     200 mV    374.3   fs_hot     met
-zero_row_sharing +-4 mV    -55.1   ff_hot     unmet
+hold_snm         120 mV    451.7   sf_cold    met
+hold_snm_vs_6t   0 mV      62.3    fs_hot     met
+write_margin     200 mV    379.4   fs_hot     met
+zero_row_sharing +-4 mV    -34.5   ff_hot     unmet
 ================ ========= ======= ========== =========
 
-The cell measures 12.27 um by 7.165 um (87.91 um2), set mostly by the
-9.79 um channel of M7. Its wiring capacitance is 12.95 fF. Before the
-refinement (M7 12 um long, ratio 0.76), in the sign-off run on the commit
-before it, the cell measured 14.48 um by 7.165 um (103.75 um2), and the rows were 440.7 mV at sf_cold, 44.9 mV at fs_hot,
-372.5 mV at fs_hot and -58.7 mV at ff_hot.
+The cell measures 4.41 um by 6.325 um (27.89 um2) and its wiring
+capacitance is 7.17 fF. With the former read port (M7 1.68/9.79, M8
+0.42/0.15, ratio 0.725), in the sign-off run on the commit before, it
+measured 12.27 um by 7.165 um (87.91 um2), and the rows were 421.7 mV at
+sf_cold, 13.6 mV at fs_hot, 374.3 mV at fs_hot and -55.1 mV at ff_hot.
 
 The sharing row is a project row, not part of the specification. Charge
-sharing through the read port is gone, because M7 now sits on RBL. A design
-run of an earlier form of the bench (wordlines left high, RBL set by an
-initial condition, schematic, tt) gave 0.03 mV with the cell as drawn, and
-291 mV on a copy with M7 and M8 exchanged and the inner nodes started at 0 V
-(not committed). RBL still rises after the wordline pulse, by 9 to 55 mV on
-the extracted cell. Each wordline edge kicks the node between M7 and M8, and
-the kit's model carries that kick to RBL through the 16 um2 gate of the
-9.79 um long M7. A one-cell schematic design run at fs_hot (2.5 fF, a
-sixteenth of the bitline, M7 at the first-order sizing) gave 159, 78, 17 and
-2 mV for M7 lengths of 12, 4, 1 and 0.15 um. The refinement shortened M7 as
-far as the read window allows at the least VDD_cim, and the row stays open
-(finding B1 of the review table).
+sharing through the read port is gone, because M7 sits on RBL. The bench
+still reads RBL after the wordline pulse, and each falling wordline edge
+kicks the node between M7 and M8, which the kit's model carries to RBL
+through the gate of M7. On the resized cell RBL rises by 5.5 to 34.5 mV
+(tt -15.6, ss_cold -5.5, ff_hot -34.5, sf_cold -8.8, fs_hot -26.9 mV). The
+column reads RBL before the wordlines fall, and the bench is moved to that
+reading together with the layout of the replica cell, so the row stays open
+until then.
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
-hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot. The core is the same
-as before the refinement, so the figure is the same.
+hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
 
-6. Bench time
+6. Read port on whole cells
+===========================
+
+The read port was run on the schematic by ``python -m temsa.readruns --kit
+sky130`` (through ``make doc``, output in ``doc/readport_sky130.txt``) on the
+tree of the commit that brought in the resized record. Eight bitcell_8t
+storing 1 discharge RBL and eight replica_8t discharge TBL, each line loaded
+by 40 fF and precharged by a kit pfet released before RWL rises in 20 ps. A
+third line carries eight replicas whose M7 gate is tied to VDDC. The detector
+trips when TBL falls by 0.25 vdd, and the step is the fall of RBL 100 ps
+later over eight. The tracking error is RBL less the replica line at the trip,
+in that step, and the dip column gives the least level of Q less VDD_cim / 2
+and less half the hold SNM.
+
+======== ========= ======= ======== ========= ========= ========
+corner   window ps step mV matched  tied gate least Q V dip mV
+======== ========= ======= ======== ========= ========= ========
+tt       399       102.8   -0.020   +5.26     0.970     -32
+ss_cold  560       80.5    -0.077   +9.56     0.886     -18
+ff_hot   361       118.1   -0.006   +3.44     1.067     1
+sf_cold  568       78.8    -0.076   +12.46    0.829     -29
+fs_hot   565       78.2    -0.010   +3.58     0.932     61
+======== ========= ======= ======== ========= ========= ========
+
+The matched replica tracks the array cell within 0.08 step at every corner,
+against the budget of 0.1 step. A replica with a tied gate leads the array
+cell by 3.4 to 12.5 steps, because its M7 keeps its full gate drive while the
+array cell's Q dips, which is finding R11 of the design review. The dip of Q
+misses its budget at tt, ss_cold and sf_cold, by up to 32 mV at tt, and is
+listed in ``signoff/pending``.
+
+The read-port mismatch was taken from 1,000 read stacks at ss_cold on the
+kit's mismatch sections (RBL and RWL at vdd, M7's gate at VDD_cim, seeds 130
+and 131 in two halves). The results are listed below.
+
+======================================== ==========
+figure                                   value
+======================================== ==========
+mean current                             17.71 uA
+sigma of the current                     1.208 %
+sampling error of that sigma             2.2 %
+3 sigma at k = 7                         0.124 step
+the same at sigma plus 3 sampling errors 0.133 step
+hand sigma from the model's mismatch     1.052 %
+======================================== ==========
+
+Both lie under the budget of 0.2 step. The hand sigma adds the threshold
+sigma of M7 and M8 from the kit's mismatch parameter, each times the current's
+sensitivity to its gate in a DC run without mismatch. The samples lie 15 %
+over it, inside the 20 % that the check allows.
+
+7. Bench time
 =============
 
 Each bench runs once per corner and loads the models once. The times below
@@ -134,9 +187,9 @@ the median taken. The machine was otherwise idle.
 ======== ======= =======
 corner   short   sharing
 ======== ======= =======
-tt       0.69    0.96
-ss_cold  0.73    1.08
-ff_hot   0.79    1.18
-sf_cold  0.65    0.98
-fs_hot   0.68    1.03
+tt       0.79    1.03
+ss_cold  0.76    1.20
+ff_hot   0.71    1.14
+sf_cold  0.71    0.93
+fs_hot   0.67    1.05
 ======== ======= =======

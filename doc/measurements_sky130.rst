@@ -43,27 +43,34 @@ supply. The bitline must start within 1 mV of the supply and stay within
 Each kind of figure is compared at one point with a second simulation or a
 hand calculation by ``temsa.checks``. The figures below are those of the
 tests in ``tests/test_checks.py`` at tt and 27 C, with the 8T and 10T at
-1.37 V (VDD_cim of the sizing record) and the 6T at 1.80 V.
+1.404 V (VDD_cim of the sizing record) and the 6T at 1.80 V, run on the tree
+of the commit that brought in the resized read port.
 
 ================ ======================================== ======== =========== ===========
 figure           second figure                            cell     measured    second
 ================ ======================================== ======== =========== ===========
-access time      C 0.1 V / I from the simulated current   6T       31.55 ps    27.71 ps
-access time      C 0.1 V / I from the simulated current   8T       7.32 ns     0.443 ns
-access time      C 0.1 V / I from the simulated current   10T      5.09 ns     0.521 ns
-leakage          sum of single-device runs                8T       12.354 pW   12.354 pW
-write margin     transient write one 10 mV step either    8T       399.2 mV    400.2 mV
+access time      C 0.1 V / I from the simulated current   6T       31.67 ps    27.71 ps
+access time      C 0.1 V / I from the simulated current   8T       502 ps      185 ps
+access time      C 0.1 V / I from the simulated current   10T      591 ps      239 ps
+leakage          sum of single-device runs                8T       13.227 pW   13.227 pW
+write margin     transient write one 10 mV step either    8T       417.9 mV    418.9 mV
                  side
-hold SNM         Seevinck's method, noise at both inputs  8T       587.1 mV    587.4 mV
+hold SNM         Seevinck's method, noise at both inputs  8T       598.9 mV    599.2 mV
 ================ ======================================== ======== =========== ===========
 
-The access-time check misses on the 8T and 10T, and the test stays in as a
-listed miss. When RWL turns M8 on, the node between M7 and M8 falls from about
-1 V, the channel of the 12 um long M7 fills partly from its drain, and RBL
-rises about 0.5 V above its precharge before it is discharged. The same
-channel charge lifts RBL in the sharing bench of the bitcell. The leakage
+The access-time check misses on the 8T and 10T, and both tests stay in as
+listed misses. When RWL rises, M7's channel charge pulls Q down by about
+0.4 V, and the minimum M4 restores it over some 0.3 ns, so the read current
+builds up slowly and the drop takes 2.5 to 2.7 times C 0.1 V / I. The leakage
 check uses the same models as the measurement, so it mainly confirms the
-bookkeeping of terminals and states.
+bookkeeping of terminals and states. The read-port figures of the whole-cell
+bench and the read-stack sigma have their own checks, described in the
+document Sizing refinement on SKY130 (section 4).
+
+The final operating point of the measurement gives Newton 2,000 iterations
+before ngspice falls back to gmin stepping. With the resized read port the
+fallback had left every copy of a deck at the metastable point (the 10T at
+VDD_cim, and the 6T beside the 8T and 10T in Table I).
 
 3. First-order sizing
 =====================
@@ -73,10 +80,14 @@ saturation transconductance and subthreshold slope from DC sweeps of the kit's
 models at every corner, and gives beta, gamma, the read-port current and a
 start point with bounds for every width and length. Its output is kept in
 ``doc/first_order_sky130.txt``. The predicted read current of M7 and M8 lies
-within 0.5 % of a direct simulation at every corner, and the model's read SNM
+within 2.6 % of a direct simulation at every corner, and the model's read SNM
 rises by 47 mV per unit beta from beta 2 to 3 against 55 mV in simulation,
-both read from that output. The starts of M7's length and of the VDD_cim ratio
-are taken from the record, because the first-order model has no hold SNM.
+both read from that output. The read port has no current window. Its bounds
+are two to four minimum widths and up to 20 minimum lengths for M7, up to
+three minimum widths and two minimum lengths for M8, and a VDD_cim ratio from
+the overdrive floor of M7 at ss_cold up to 1. The starts of the read port and
+of the ratio are taken from the record, because the first-order model has no
+hold SNM and no whole-cell bench.
 
 4. Table I
 ==========
@@ -84,5 +95,7 @@ are taken from the record, because the first-order model has no hold SNM.
 ``temsa table1 --kit sky130`` gives the comparison in the form of Table I of
 the reference paper, kept in ``doc/table1_sky130.rst``. At tt and 27 C the 8T
 reaches the 6T read SNM at 0.966 V, a ratio of 0.537. The VDD_cim of the
-sizing record is higher (0.76) because the bitcell rows must hold at all five
-corners, and fs_hot sets that floor.
+sizing record is higher (0.780) because the bitcell rows must hold at all five
+corners, where fs_hot sets the floor near 0.725, and the read port's dip of Q
+pulled the ratio higher still. With the resized read port the 8T access time
+at the equal-SNM supply fell from 13.6 ns to 1.63 ns at 27 C.

@@ -125,14 +125,36 @@ def test_pfet_at_half_supply_is_off():
     assert [(device[0], inside) for device, inside in crossing] == [("MP", ("s", "b"))]
 
 
+def test_nfet_at_half_supply_is_off():
+    # An nfet with its gate exactly at half the supply is off, so its source X
+    # stays outside the supply group.
+    devices = [("MN", "nfet", "VDDC", "G", "X", "VSS", "nfet", "1", "0.15"),
+               ("MS", "nfet", "X", "VSS", "VSS", "VSS", "nfet", "1", "0.15")]
+    levels = {"VDDC": SUPPLY, "VSS": 0.0, "G": 0.5 * SUPPLY, "X": 0.5 * SUPPLY}
+    crossing = checks.boundary_devices(devices, levels, SUPPLY)
+    assert [(device[0], inside) for device, inside in crossing] == [("MN", ("d",))]
+
+
 # ---- Against ngspice at one point ------------------------------------------
 
 @pytest.mark.xfail(strict=True, raises=CheckError, reason=(
-    "RBL rises by about 0.4 V when RWL turns M8 on, because the channel of the "
-    "9.79 um M7 fills from its drain as TAIL falls from about 1 V. At 1.305 V the "
-    "drop takes 5.9 ns against 0.43 ns from the read current."))
+    "When RWL rises, M7's channel charge pulls Q down by about 0.4 V and the "
+    "minimum M4 restores it over some 0.3 ns, so the read current builds up "
+    "slowly. At 1.404 V, tt, 27 C and 40 fF the drop takes 502 ps against 185 ps "
+    "from the DC read current."))
 def test_access_time_8t(figures):
     checks.check_access_time(figures)
+
+
+@pytest.mark.xfail(strict=True, raises=CheckError, reason=(
+    "As on the 8T, the read current of the 10T builds up slowly while M4 "
+    "restores Q. At 1.404 V, tt, 27 C and 40 fF the drop takes 591 ps against "
+    "239 ps from the DC read current."))
+def test_access_time_10t(record, cim, tmp_path):
+    # Its final operating point fell back to gmin stepping and settled at the
+    # metastable point before the measurement gave Newton more iterations.
+    cells = measure_cells(record, PROCESS, TEMP, [("bitcell_10t", cim)], tmp_path)
+    checks.check_access_time(cells[("bitcell_10t", cim)])
 
 
 def test_leakage_8t(record, figures, tmp_path):

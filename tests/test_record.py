@@ -24,14 +24,16 @@ def edited(tmp_path, old, new):
 # ---- Garbled records -------------------------------------------------------
 
 GARBLES = {
-    "bad-toml":       ('kit           = "sky130"', 'kit = "sky130'),
-    "missing-device": ('[device.M8]\ntype = "nfet"\nw    = 0.42\nl    = 0.15\n', ""),
+    "bad-toml":       ('kit            = "sky130"', 'kit = "sky130'),
+    "missing-device": ('[device.M8]\ntype = "nfet"\n', '[spare.M8]\ntype = "nfet"\n'),
     "wrong-type":     ('[device.M2]\ntype = "pfet"', '[device.M2]\ntype = "nfet"'),
     "narrow":         ('[device.M5]\ntype = "nfet"\nw    = 0.42',
                        '[device.M5]\ntype = "nfet"\nw    = 0.30'),
     "text-width":     ('[device.M6]\ntype = "nfet"\nw    = 0.42',
                        '[device.M6]\ntype = "nfet"\nw    = "0.42"'),
-    "wrong-vdd":      ("vdd           = 1.80", "vdd           = 1.62"),
+    "wrong-vdd":      ("vdd            = 1.80", "vdd            = 1.62"),
+    "wide-swing":     ("detector_swing = 0.", "detector_swing = 0.5 # "),
+    "text-swing":     ("detector_swing = 0.25", 'detector_swing = "0.25"'),
 }
 
 
@@ -39,6 +41,7 @@ def test_real_record_loads():
     record = load_kit("sky130")
     assert record.vdd == get_kit("sky130").vdd
     assert set(record.devices) == {f"M{index}" for index in range(1, 11)}
+    assert 0.25 <= record.detector_swing <= 0.40
 
 
 @pytest.mark.parametrize("old, new", GARBLES.values(), ids=GARBLES.keys())
@@ -53,14 +56,14 @@ def test_unknown_kit_raises(tmp_path):
     with pytest.raises(KitError):
         load_kit("nokit")
     with pytest.raises(KitError):
-        load(edited(tmp_path, 'kit           = "sky130"', 'kit           = "nokit"'))
+        load(edited(tmp_path, 'kit            = "sky130"', 'kit            = "nokit"'))
 
 
 # ---- Netlist writer --------------------------------------------------------
 
 @pytest.mark.parametrize("old, new", [
     GARBLES["narrow"],
-    ('kit           = "sky130"', 'kit           = "nokit"'),
+    ('kit            = "sky130"', 'kit            = "nokit"'),
 ], ids=["narrow", "nokit"])
 def test_garbled_record_writes_nothing(tmp_path, monkeypatch, old, new):
     path = edited(tmp_path, old, new)
@@ -74,7 +77,8 @@ def test_garbled_record_writes_nothing(tmp_path, monkeypatch, old, new):
 def test_good_record_writes_cell(tmp_path):
     folder = tmp_path / "out"
     written = write_cells("sky130", folder)
-    assert [path.name for path in written] == ["bitcell_6t.spice", "bitcell_8t.spice", "bitcell_10t.spice"]
+    assert [path.name for path in written] == ["bitcell_6t.spice", "bitcell_8t.spice",
+                                               "bitcell_10t.spice", "replica_8t.spice"]
     assert (folder / "bitcell_8t.spice").is_file()
 
 
