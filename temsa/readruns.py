@@ -8,6 +8,7 @@ from pathlib import Path
 from temsa import readchecks, readport
 from temsa.checks import CheckError
 from temsa.devices import DeviceError, find_corner, load_corners
+from temsa.first_order import _table
 from temsa.kits import KitError, get_kit
 from temsa.record import ROOT, RecordError, load_kit
 from temsa.refine import (MISMATCH_CORNER, SEED, EvaluationError, RefineError, fresh_spread,
@@ -17,14 +18,6 @@ from temsa.spicedata import SpiceDataError
 
 SAMPLES        = 1000           # mismatch samples of the datasheet run
 DEFAULT_FOLDER = ROOT / "build" / "readruns"
-
-
-def _table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = ["  ".join(f"{cell:<{width}}" if index == 0 else f"{cell:>{width}}"
-                       for index, (cell, width) in enumerate(zip(line, widths)))
-             for line in [header, ["-" * width for width in widths], *rows]]
-    return "\n".join(lines)
 
 
 def design_runs(kit_name, folder, samples=SAMPLES, seed=SEED):
