@@ -686,8 +686,9 @@ class ReadRows:
     """Read-port rows of one candidate at the swing chosen for it.
 
     swing is the least detector swing whose least step meets the kit's
-    target at every corner, or the greatest swing when none does. Each
-    worst entry is (value, corner).
+    target at every corner. When none does, it is the swing that every
+    corner reaches with the greatest least step. Each worst entry is
+    (value, corner).
     """
     swing: float
     feasible_swing: bool
