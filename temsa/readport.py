@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy
 
+from temsa.measure import MeasureError, crossing
 from temsa.series import finite_series
 
 # ---- Whole-cell bench ------------------------------------------------------
@@ -130,17 +131,12 @@ class LineFigures:
         return None
 
 
-def _crossing(time, values, level, start):
-    """First time from index start at which values falls to level."""
-    below = numpy.nonzero(values[start:] <= level)[0]
-    if below.size == 0:
+def _falls(time, values, level, start):
+    """First time from index start at which values falls to level, or None."""
+    try:
+        return crossing(time[start:], values[start:], level, rising=False)
+    except MeasureError:
         return None
-    index = start + int(below[0])
-    if index == start:
-        return float(time[index])
-    before = index - 1
-    fraction = (values[before] - level) / (values[before] - values[index])
-    return float(time[before] + fraction * (time[index] - time[before]))
 
 
 def line_figures(time, array, timing, wordline, q, vdd, loop_delay, tied=None,
@@ -149,8 +145,9 @@ def line_figures(time, array, timing, wordline, q, vdd, loop_delay, tied=None,
 
     The detector trips when TBL falls to (1 - swing) vdd. The switches open
     loop_delay later, and the step is the fall of RBL from vdd by then,
-    shared over the cells. The tracking error is taken in that step. A swing that TBL does not reach, or whose opening
-    falls past the end of the run, ends the list.
+    shared over the cells. The tracking error is taken in that step. A swing
+    that TBL does not reach, or whose opening falls past the end of the run,
+    ends the list.
     """
     series = [finite_series(values, label, 3, ReadPortError) for values, label in
               ((time, "time"), (array, "array line"), (timing, "timing line"),
@@ -170,8 +167,7 @@ def line_figures(time, array, timing, wordline, q, vdd, loop_delay, tied=None,
     if rising.size == 0 or rising[0] == 0:
         raise ReadPortError("the wordline does not rise through vdd / 2 inside the run")
     index = int(rising[0])
-    fraction = (0.5 * vdd - wordline[index - 1]) / (wordline[index] - wordline[index - 1])
-    start = float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    start = crossing(time, wordline, 0.5 * vdd, rising=True)
     for label, values in (("array", array), ("timing", timing)):
         if values[index - 1] < (1 - min(swings)) * vdd:
             raise ReadPortError(f"the {label} line is not precharged when the wordline rises")
@@ -180,18 +176,17 @@ def line_figures(time, array, timing, wordline, q, vdd, loop_delay, tied=None,
     tied_errors = []
     for swing in swings:
         level = (1 - swing) * vdd
-        moment = _crossing(time, timing, level, index)
+        moment = _falls(time, timing, level, index)
         if moment is None or moment + loop_delay > time[-1]:
             break
         step = (vdd - float(numpy.interp(moment + loop_delay, time, array))) / cells
         if not step > 0:
             raise ReadPortError(f"the array line has not fallen when the switches open "
                                 f"at swing {swing:g}")
-        trips.append(Trip(swing, moment - start,
-                          (float(numpy.interp(moment, time, array)) - level) / step, step))
+        at_trip = float(numpy.interp(moment, time, array))
+        trips.append(Trip(swing, moment - start, (at_trip - level) / step, step))
         if tied is not None:
-            tied_errors.append((float(numpy.interp(moment, time, array))
-                                - float(numpy.interp(moment, time, series[5]))) / step)
+            tied_errors.append((at_trip - float(numpy.interp(moment, time, series[5]))) / step)
     return LineFigures(vdd, tuple(trips), float(numpy.min(q[index:])), tuple(tied_errors))
 
 

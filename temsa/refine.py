@@ -136,6 +136,9 @@ class Candidate:
     def parameters(self):
         return dataclasses.asdict(self)
 
+    def parameter_lines(self):
+        return "\n".join(f".param {name} = {value:.6g}" for name, value in self.parameters().items())
+
     @property
     def beta(self):
         return (self.w1 / self.l1) / (self.w5 / self.l5)
@@ -207,8 +210,7 @@ def corner_deck(record, corner, candidate, control="", tied=False):
     the whole-cell read bench."""
     kit = record.kit
     vdd = f"{corner.vdd:.6g}"
-    parameters = "\n".join(f".param {name} = {value:.6g}"
-                           for name, value in candidate.parameters().items())
+    parameters = candidate.parameter_lines()
     lines = [f"refine engine of {kit.name} at {corner.name}",
              model_header(kit.name, corner.process, corner.temp).rstrip(),
              ".option noinit",
@@ -275,8 +277,7 @@ def analyses(tied=False):
 
 def mismatch_deck(record, corner, candidate, samples=readport.MISMATCH_SAMPLES):
     """Read stacks of the mismatch samples at one corner, mismatch on."""
-    parameters = "\n".join(f".param {name} = {value:.6g}"
-                           for name, value in candidate.parameters().items())
+    parameters = candidate.parameter_lines()
     lines = [f"read-stack mismatch of {record.kit.name} at {corner.name}",
              model_header(record.kit.name, corner.process, corner.temp, mismatch=True).rstrip(),
              ".option noinit",
