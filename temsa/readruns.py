@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from temsa import readchecks, readport
+from temsa import heldinputs, readchecks, readport
 from temsa.checks import CheckError
 from temsa.devices import DeviceError, find_corner, load_corners
 from temsa.first_order import _table
@@ -17,6 +17,7 @@ from temsa.spice import SpiceError
 from temsa.spicedata import SpiceDataError
 
 SAMPLES        = 1000           # mismatch samples of the datasheet run
+NARROW_LIMIT   = 0.040          # V, the specification's least step
 DEFAULT_FOLDER = ROOT / "build" / "readruns"
 
 
@@ -49,6 +50,43 @@ def design_runs(kit_name, folder, samples=SAMPLES, seed=SEED):
               f"{readport.LINE_LOAD * 1e15:g} fF per line (schematic)\n"
               + _table(["corner", "window ps", "step mV", "matched", "tied gate",
                         "least Q V", "dip clear mV"], rows)]
+
+    # narrow read pull-down fault: array M7 at the minimum width, replica kept
+    narrow = tracking_run(record, candidate, corners, folder / "narrow", narrow=True)
+    width_share = record.kit.min_width / candidate.w7
+    rows = []
+    for corner in corners:
+        nominal, faulty = figures[corner.name], narrow[corner.name]
+        trip, fault_trip = nominal.lines.trip(swing), faulty.lines.trip(swing)
+        if trip is None or fault_trip is None:
+            rows.append([corner.name, "no trip", "", "", "", ""])
+            continue
+        rows.append([corner.name, f"{trip.step * 1e3:.1f}", f"{trip.step * width_share * 1e3:.1f}",
+                     f"{trip.step * nominal.narrow_share * 1e3:.1f}",
+                     f"{fault_trip.step * 1e3:.1f}",
+                     "yes" if fault_trip.step < NARROW_LIMIT else "no"])
+    blocks.append(f"Narrow read pull-down fault, array M7 {record.kit.min_width:g} um wide against "
+                  f"{candidate.w7:g} um in the replica (schematic)\n"
+                  + _table(["corner", "step mV", "by width mV", "by current mV", "simulated mV",
+                            "under 40 mV"], rows))
+
+    # held comparator inputs from the opening of the switches to the clock
+    rows = []
+    for corner in corners:
+        trip = figures[corner.name].lines.trip(swing)
+        if trip is None:
+            rows.append([corner.name, "no trip", "", "", "", "", ""])
+            continue
+        held = heldinputs.check_again(heldinputs.held_run(
+            record, corner, candidate, trip.window, folder / "held" / corner.name))
+        rows.append([corner.name, f"{held.trip * 1e9:.3f}", f"{held.level[0]:.3f}",
+                     f"{held.level[1]:.3f}", f"{held.drift[0] * 1e6:+.1f}",
+                     f"{held.drift[1] * 1e6:+.1f}", "yes" if held.holds else "no"])
+    blocks.append(f"Held comparator inputs, switches off {readport.EDGE * 1e12:g} ps after they "
+                  f"start to open, clock {heldinputs.CLOCK_DELAY * 1e12:g} ps later (schematic, "
+                  f"{heldinputs.HELD_LOAD * 1e15:g} fF held on each side)\n"
+                  + _table(["corner", "trip ns", "held RBL V", "held REFBL V", "RBL drift uV",
+                            "REFBL drift uV", "within 1 mV"], rows))
 
     # mismatch samples at the slow corner against the hand sigma
     slow = find_corner(corners, MISMATCH_CORNER)
@@ -90,7 +128,7 @@ def main(argv=None):
         folder = Path(arguments.folder) if arguments.folder else DEFAULT_FOLDER / arguments.kit
         text = design_runs(arguments.kit, folder, arguments.samples)
     except (KitError, RecordError, DeviceError, SpiceError, SpiceDataError, CheckError,
-            readport.ReadPortError, EvaluationError, RefineError) as error:
+            readport.ReadPortError, heldinputs.HeldError, EvaluationError, RefineError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(text, end="")

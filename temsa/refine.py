@@ -190,22 +190,30 @@ def spec_floors(kit_name):
 
 # ---- Corner deck -----------------------------------------------------------
 
-def subcircuits(record, tied=False):
-    """Array and replica subcircuits with every size taken from the deck parameters."""
+def subcircuits(record, tied=False, narrow=False):
+    """Array and replica subcircuits with every size taken from the deck parameters.
+
+    With narrow, the array cell's M7 is drawn at the kit's minimum width and
+    the replica keeps its own (the narrow read pull-down fault).
+    """
     sizes = {}
     for device in CELL:
         number = MIRROR.get(device, device)[1:]
         sizes[device] = {"model": record.model(device), "w": f"{{w{number}}}",
                          "l": f"{{l{number}}}"}
+    array = dict(sizes)
+    if narrow:
+        array["M7"] = dict(sizes["M7"], w=f"{record.kit.min_width:g}")
     environment = _environment()
     texts = [environment.get_template(f"{cell}.spice.j2").render(
-        m=sizes, record_name="the refine engine") for cell in ("bitcell_8t", "replica_8t")]
+        m=devices, record_name="the refine engine")
+        for cell, devices in (("bitcell_8t", array), ("replica_8t", sizes))]
     if tied:
         texts.append(readport.tied_replica(texts[1]))
     return "\n".join(texts)
 
 
-def corner_deck(record, corner, candidate, control="", tied=False):
+def corner_deck(record, corner, candidate, control="", tied=False, narrow=False):
     """Deck of one corner: the short bench copies, the read stack probes and
     the whole-cell read bench."""
     kit = record.kit
@@ -217,7 +225,7 @@ def corner_deck(record, corner, candidate, control="", tied=False):
              parameters,
              f".param vdd = {vdd}",
              ".param vcim = {vdd*ratio}",
-             subcircuits(record, tied),
+             subcircuits(record, tied, narrow),
              "",
              "* ---- Supplies ----",
              "vdd   vdd   0 {vdd}",
@@ -974,12 +982,13 @@ def refine(engine, bounds, settings=Settings(), log=None):
 
 # ---- Design runs ---------------------------------------------------------
 
-def tracking_run(record, candidate, corners, folder):
+def tracking_run(record, candidate, corners, folder, narrow=False):
     """CornerFigures at every corner with a third line of tied-gate replicas.
 
     One fresh ngspice -b run per corner, in its own folder. The lines
     figures then hold the tracking error of the tied replica beside that of
-    the matched one (design review R11).
+    the matched one (design review R11). With narrow, the array cells carry
+    the narrow read pull-down fault.
     """
     results = {}
     for corner in corners:
@@ -987,7 +996,7 @@ def tracking_run(record, candidate, corners, folder):
         for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
             (place / name).unlink(missing_ok=True)
         control = "\n".join(analyses(tied=True))
-        run(corner_deck(record, corner, candidate, control, tied=True), place)
+        run(corner_deck(record, corner, candidate, control, tied=True, narrow=narrow), place)
         results[corner.name] = corner_figures(place, corner, candidate,
                                               record.kit.loop_delay, tied=True)
     return results

@@ -385,3 +385,15 @@ def test_missing_or_garbled_bench_output_fails(bench_run, start, tmp_path, damag
     damage(tmp_path / readport.BENCH_FILE)
     with pytest.raises(refine.EvaluationError, match=message):
         refine.corner_figures(tmp_path, nominal, start, load_kit("sky130").kit.loop_delay)
+
+
+def test_narrow_fault_narrows_the_array_cell_only():
+    record = load_kit("sky130")
+    text = refine.subcircuits(record, narrow=True)
+    array, replica = text.split(".subckt replica_8t")
+    assert f"W={record.kit.min_width:g} L={{l7}}" in [line.split(None, 5)[5]
+                                                     for line in array.splitlines()
+                                                     if line.startswith("XM7")][0]
+    assert "W={w7} L={l7}" in [line for line in replica.splitlines() if line.startswith("XM7")][0]
+    assert "W={w7}" in [line for line in refine.subcircuits(record).splitlines()
+                        if line.startswith("XM7")][0]
