@@ -10,7 +10,7 @@ from temsa.record import ROOT, RecordError, load_kit
 TEMPLATES = ROOT / "cells" / "templates"
 BENCH_TEMPLATES = ROOT / "benches" / "templates"
 CELLS = ("bitcell_6t", "bitcell_8t", "bitcell_10t")
-WRITTEN = CELLS + ("replica_8t",)
+WRITTEN = CELLS + ("replica_8t", "bitcell_stack")
 NEEDS = {"bitcell_10t": ("M9", "M10")}
 BENCHES = ("short", "sharing")
 

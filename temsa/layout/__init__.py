@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # __init__.py   layout generators of the kits
 # ----------------------------------------------------------------------------
+from functools import partial
 from pathlib import Path
 
 from temsa.kits import KitError, get_kit
@@ -10,17 +11,24 @@ OUT = ROOT / "build" / "gds"
 
 
 def _generators(kit_name):
+    """{cell: drawing function of a loaded record}, and the record loader."""
     get_kit(kit_name)
     if kit_name == "sky130":
-        from temsa.layout import bitcell_8t
-        return {bitcell_8t.CELL: bitcell_8t}
+        from temsa.layout import bitcell_8t, bitcell_stack
+        drawings = {
+            bitcell_8t.CELL: bitcell_8t.draw,
+            bitcell_8t.REPLICA: partial(bitcell_8t.draw, replica=True),
+            bitcell_stack.CELL: bitcell_stack.draw,
+        }
+        return drawings, bitcell_8t.load
     raise KitError(f"kit '{kit_name}' has no layout generators")
 
 
 def build_kit(kit_name, out=None, record=None):
     """Draw every cell of a kit, then write them all; returns the GDS paths."""
-    generators = _generators(kit_name)
-    canvases = {name: module.draw(module.load(record, kit_name)) for name, module in generators.items()}
+    drawings, load = _generators(kit_name)
+    loaded = load(record, kit_name)
+    canvases = {name: draw(loaded) for name, draw in drawings.items()}
     folder = Path(out) if out else OUT
     folder.mkdir(parents=True, exist_ok=True)
     written = []

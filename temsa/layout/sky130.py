@@ -116,12 +116,15 @@ class Canvas:
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
 
     def box(self, layer, left, bottom, right, top):
-        values = (left, bottom, right, top)
+        if right <= left or top <= bottom:
+            raise ValueError(f"{layer} box {(left, bottom, right, top)} is empty")
+        self.put(layer, db.Box(left, bottom, right, top))
+
+    def put(self, layer, shape):
+        values = (shape.left, shape.bottom, shape.right, shape.top)
         if any(value % GRID for value in values):
             raise ValueError(f"{layer} box {values} is off the {GRID} nm grid")
-        if right <= left or top <= bottom:
-            raise ValueError(f"{layer} box {values} is empty")
-        self.cell.shapes(self.index[layer]).insert(db.Box(*values))
+        self.cell.shapes(self.index[layer]).insert(shape)
 
     def centred(self, layer, x, y, half_x, half_y):
         self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
@@ -136,6 +139,17 @@ class Canvas:
     def region(self, layer):
         return db.Region(self.cell.shapes(self.index[layer]))
 
+    def place(self, other, trans):
+        """Copy the drawn shapes of another canvas, labels left out."""
+        for layer in LAYERS:
+            if layer.endswith(".label"):
+                continue
+            for shape in other.cell.shapes(other.index[layer]).each():
+                self.cell.shapes(self.index[layer]).insert(shape.polygon.transformed(trans))
+
+    def bbox(self):
+        return self.cell.bbox()
+
     def finish(self):
         # merge drawn shapes
         for layer in LAYERS:
@@ -148,6 +162,23 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+class Turned:
+    """A canvas seen through a transformation, so that the primitives below
+    can draw a device row that runs in another direction."""
+
+    def __init__(self, canvas, trans):
+        self.canvas = canvas
+        self.trans = trans
+
+    def box(self, layer, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ValueError(f"{layer} box {(left, bottom, right, top)} is empty")
+        self.canvas.put(layer, self.trans * db.Box(left, bottom, right, top))
+
+    def centred(self, layer, x, y, half_x, half_y):
+        self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 # ============================================================================
@@ -260,7 +291,8 @@ def tap_row(canvas, left, right, y, implant, mcon_every=2):
     """Tap strip on a common centre line, contacted along its length.
 
     implant is "psdm" for a substrate tap or "nsdm" for an n-well tap; the
-    caller draws the well and any implant beyond IMPLANT.
+    caller draws the well and any implant beyond IMPLANT. mcon_every=None
+    leaves the strip on li alone.
     """
     half = HALF_LICON + DIFF_LICON_END
     canvas.box("tap", left, y - half, right, y + half)
@@ -275,6 +307,6 @@ def tap_row(canvas, left, right, y, implant, mcon_every=2):
     for x in centres:
         canvas.centred("licon", x, y, HALF_LICON, HALF_LICON)
     canvas.box("li", centres[0] - LI_PAD_HALF, y - HALF_LICON, centres[-1] + LI_PAD_HALF, y + HALF_LICON)
-    for x in centres[::mcon_every]:
+    for x in centres[::mcon_every] if mcon_every else ():
         mcon(canvas, x, y)
     return centres
