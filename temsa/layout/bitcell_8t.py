@@ -126,7 +126,7 @@ def draw(record, replica=False):
     narrow = max(width["M5"], width["M6"])
     first_row = kit.licon_rows(0, narrow)[0]
     y_n = max(y_ptap + tap_half + kit.DIFF_SPACE, y_ptap + tap_half + GATE_TAP,
-              y_rwl + WL_HALF + kit.MET1_SPACE + kit.VIA_PAD_HALF_Y - first_row)
+              y_rwl + WL_HALF + kit.MET1_SPACE + kit.VIA_PAD_HALF_X - first_row)
 
     narrow_rows = kit.licon_rows(y_n, y_n + narrow)
     y_wwl = max(narrow_rows[-1] + kit.LI_PAD_HALF + kit.LI_SPACE + kit.LI_PAD_HALF,
@@ -253,9 +253,8 @@ def draw(record, replica=False):
         kit.mcon(canvas, x, y_wwl)
 
     # Bitline and ground contacts up to met2
-    kit.via_stack(canvas, x_wblb, n_wblb[0])
-    kit.via_stack(canvas, x_wbl, n_wbl[0])
-    kit.via_stack(canvas, x_vss, n_vss[0])
+    for x, rows in ((x_wblb, n_wblb), (x_wbl, n_wbl), (x_vss, n_vss)):
+        kit.via_stack(canvas, x, rows[0], across=True)
 
     # Ground column down to the substrate tap. In the replica the QB column
     # beside it runs down too, which is the replica's strap to VSS.

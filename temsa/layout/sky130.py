@@ -225,10 +225,12 @@ def met1_pad(canvas, x, y):
     canvas.centred("met1", x, y, half_x, max(half_y, MCON // 2 + MET1_MCON_END))
 
 
-def via_stack(canvas, x, y):
-    """Mcon, met1 pad and via from li up to a met2 track."""
+def via_stack(canvas, x, y, across=False):
+    """Mcon, met1 pad and via from li up to a met2 track; across=True lays
+    the pad's long side along x."""
     mcon(canvas, x, y)
-    canvas.centred("met1", x, y, VIA_PAD_HALF_X, VIA_PAD_HALF_Y)
+    half_x, half_y = (VIA_PAD_HALF_Y, VIA_PAD_HALF_X) if across else (VIA_PAD_HALF_X, VIA_PAD_HALF_Y)
+    canvas.centred("met1", x, y, half_x, half_y)
     canvas.centred("via", x, y, VIA // 2, VIA // 2)
 
 
