@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout.py   layout generator of the 8T bitcell
+# test_layout.py   layout generators of the 8T bitcell, replica and stack
 # ----------------------------------------------------------------------------
 import re
 
@@ -8,10 +8,12 @@ import pytest
 
 from temsa.kits import KitError
 from temsa.layout import bitcell_8t, build_kit
-from temsa.layout.sky130 import LAYERS
+from temsa.layout.sky130 import ENDCAP, LAYERS
 from temsa.record import RecordError, record_path
 
-NETS = ("WBL", "WBLB", "RBL", "WWL", "RWL", "VDDC", "VSS", "Q", "QB")
+PORTS = ("WBL", "WBLB", "RBL", "WWL", "RWL", "VDDC", "VSS")
+NETS = PORTS + ("Q", "QB")
+STACK_PORTS = ("WBL", "WBLB", "RBL", "VDDC", "VSS") + tuple(f"{name}{row}" for name in ("WWL", "RWL") for row in range(4))
 METAL_LABELS = {LAYERS[name] for name in ("met1.label", "met2.label")}
 
 
@@ -36,14 +38,46 @@ def _read_port(folder, m7, m8):
     return path
 
 
-def test_bitcell_gds(tmp_path):
-    (path,) = build_kit("sky130", tmp_path)
+def _read(path):
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.top_cell()
-    assert path.name == "bitcell_8t.gds"
-    assert top.name == "bitcell_8t"
+    return layout, layout.top_cell()
+
+
+@pytest.fixture(scope="module")
+def kit_cells(tmp_path_factory):
+    paths = build_kit("sky130", tmp_path_factory.mktemp("gds"))
+    return {path.stem: _read(path) for path in paths}
+
+
+def test_kit_writes_every_cell(kit_cells):
+    assert sorted(kit_cells) == ["bitcell_8t", "bitcell_stack", "replica_8t"]
+    for name, (layout, top) in kit_cells.items():
+        assert top.name == name
+
+
+def test_bitcell_labels(kit_cells):
+    layout, top = kit_cells["bitcell_8t"]
     assert set(NETS) <= _labels(layout, top)
+
+
+def test_replica_labels(kit_cells):
+    # QB is VSS in the replica, so it carries no label of its own
+    layout, top = kit_cells["replica_8t"]
+    labels = _labels(layout, top)
+    assert set(PORTS) | {"Q"} <= labels
+    assert "QB" not in labels
+
+
+def test_replica_outline(kit_cells):
+    assert kit_cells["replica_8t"][1].bbox() == kit_cells["bitcell_8t"][1].bbox()
+
+
+def test_stack_is_four_pitches(kit_cells):
+    cell = kit_cells["bitcell_8t"][1].bbox()
+    layout, top = kit_cells["bitcell_stack"]
+    assert top.bbox() == db.Box(0, 0, cell.width(), 4 * cell.height())
+    assert set(STACK_PORTS) <= _labels(layout, top)
 
 
 def test_read_port_range(tmp_path):
@@ -55,20 +89,21 @@ def test_read_port_range(tmp_path):
         record = bitcell_8t.load(_read_port(tmp_path, m7, m8))
         assert [(record.devices[name].w, record.devices[name].l) for name in ("M7", "M8")] == [m7, m8]
         path = bitcell_8t.build(tmp_path / f"gds_{m7[1]}_{m8[0]}", record=record)
-        layout = db.Layout()
-        layout.read(str(path))
-        top = layout.top_cell()
+        layout, top = _read(path)
         assert set(NETS) <= _labels(layout, top)
 
-        # no track widens the cell past its diffusion
+        # no track widens the cell past its diffusion and the read gates' ends
         diffusion = top.bbox_per_layer(layout.layer(*LAYERS["diff"]))
-        assert top.bbox().width() == diffusion.width() + 2 * bitcell_8t.EDGE_DIFF
+        margins = bitcell_8t.EDGE_DIFF + ENDCAP + bitcell_8t.EDGE_POLY
+        assert top.bbox().width() == diffusion.width() + margins
         boxes.append(top.bbox())
 
-    # a shorter M7 gives a narrower cell of the same height
-    long, medium, short = boxes[:3]
-    assert long.height() == medium.height() == short.height()
-    assert long.width() > medium.width() > short.width()
+    # M7 runs up the read column: a shorter M7 gives a lower cell of the same
+    # width until the storage core sets the height
+    long, medium, short, wide = boxes
+    assert long.width() == medium.width() == short.width()
+    assert long.height() > medium.height() == short.height()
+    assert wide.width() > short.width() and wide.height() == short.height()
 
 
 def test_unknown_kit(tmp_path):
@@ -83,4 +118,6 @@ def test_garbled_record(tmp_path):
     garbled.write_text(text)
     with pytest.raises(RecordError):
         bitcell_8t.build(tmp_path / "gds", record=garbled)
+    with pytest.raises(RecordError):
+        build_kit("sky130", tmp_path / "gds", record=garbled)
     assert not (tmp_path / "gds").exists()
