@@ -25,7 +25,8 @@ replica_8t is the timing replica of the column. It has the devices and sizes
 of bitcell_8t with QB tied to VSS, so its own M4 holds Q at VDDC as in an
 array cell storing 1, and the gate of its M7 dips with Q when RWL rises. It
 has the same ports. Its schematic is generated beside the array cell from the
-same record, and its layout is not drawn yet.
+same record, and its layout is drawn by the same generator with QB strapped
+to VSS, in the same outline.
 
 2. Ports
 ========
@@ -40,14 +41,67 @@ WBLB   met2      write bitline, QB side
 RBL    met2      read bitline
 WWL    met1      write wordline
 RWL    met1      read wordline
-VDDC   met1      core supply, also ties the n-well
+VDDC   met1/met2 core supply, also ties the n-well
 VSS    met1/met2 ground, also ties the substrate
 ====== ========= ===================================================
 
 Q and QB are labelled on met1 so that a bench can force them on the extracted
-netlist (``xdut.q``).
+netlist (``xdut.q``). The replica labels Q only, because its QB is VSS.
 
-3. Sizing
+3. Layout
+=========
+
+The cell is drawn by ``temsa/layout/bitcell_8t.py`` on the project's own
+device primitives, with the logic rules of the kit and no SRAM exception. The
+storage core lies on the left and the read port on the right, as one
+diffusion column that runs up the cell: the VSS contact, M8, M7 and the RBL
+contact. M7 is contacted on its left side from the li strap of Q, and M8 on
+the RWL rail from under the wide end of M7. In the core the n row carries
+WBLB, M5, QB, M1, VSS, M3, Q, M6 and WBL, and the p row above it QB, M2,
+VDDC, M4 and Q. The write wordline contacts lie beside the narrow access
+diffusion, the cross-coupled gates are contacted in the band between the
+rows, and the n-well tap sits in that band left of the p row. The substrate
+tap lies under the n row and is joined on li to the VSS contacts of the core
+and the read column.
+
+The cell box is the tiling pitch. Rows alternate mirrored about the
+horizontal edges, which carry the VSS rail at the bottom and the VDDC rail at
+the top. Each cell draws its half of a rail, 0.30 um of met1, so a rail shared
+by two rows is 0.60 um wide and centred on the edge. The met2 tracks WBLB,
+VDDC, VSS, WBL and RBL run from edge to edge and join by abutment. The taps
+are not shared. A tap that met the edge would need its implant, and the n-well
+tap its well, beyond the cell box, so each cell carries its own taps. The
+left and right edges also abut a mirrored neighbour.
+
+The table gives the outline of both cells and what sets it.
+
+========= ======== ====================================================
+dimension size, um set by
+========= ======== ====================================================
+width     3.67     core n row (four contacted gates, widened by the step
+                   from the 0.42 um access devices to the 0.84 um
+                   pull-downs and by the cross-coupled gate contacts),
+                   difftap.3 to the read column, M7's 0.84 um width, its
+                   poly end cap and half of poly.2
+height    3.395    read column: contact, M8 (0.30), width step (0.325),
+                   M7 (1.93) and contact, with half of difftap.3 at each
+                   end; the core needs 3.39
+area      12.46    -
+========= ======== ====================================================
+
+The core's height is the substrate tap and the RWL rail under the n row
+(poly.6 holds the n gates 0.30 um from the tap), the n row, the band with the
+two cross-coupled gate contacts, which overlap in x and so stand two pads and
+poly.2 apart, the p row, and the end caps of the p gates with half of poly.2
+to the mirrored row.
+
+bitcell_stack is one column of four rows: bitcell_8t, bitcell_8t mirrored,
+replica_8t and replica_8t mirrored, on the cell pitch. It shares WBL, WBLB,
+RBL, VDDC and VSS and keeps WWL0 to WWL3 and RWL0 to RWL3 apart. Its GDS
+holds the rows flattened, and its schematic places the two cells. It is
+listed for sign-off to check the abutment of the rows.
+
+4. Sizing
 =========
 
 The sizing was written by the refinement (``python -m temsa.refine --kit
@@ -70,9 +124,9 @@ The VDD_cim ratio is 0.780, so VDD_cim is 1.404 V at 1.80 V, and the
 detector swing of the column is 0.25 vdd. The read stack carries 23.6 uA at
 tt, 17.7 uA at ss_cold, 26.7 uA at ff_hot and 12.8 uA at fs_hot (schematic,
 DC with RBL at vdd, from the same run). Two read-port budgets are missed by
-the chosen sizing and stay open (section 5).
+the chosen sizing and stay open (section 6).
 
-4. Measurements
+5. Measurements
 ===============
 
 The short bench draws the hold butterfly (VDDC at VDD_cim, WWL low) and the
@@ -89,43 +143,46 @@ precharged to vdd through a switch that opens at 0.5 ns. Every RWL is pulsed
 from 1 ns to 4 ns, and the change of RBL is read at 5 ns, after the wordlines
 have fallen, as the column's comparator would see it.
 
-5. Results
+6. Results
 ==========
 
 The figures below are from ``signoff run signoff/cim_column_sky130.toml`` on
-the tree of the commit that brought in the resized read port, on the netlist
-that Magic extracted from the generated layout (parasitics "c"). The cell
-passes drc, lvs and pex.
+the layout of section 3, on the netlist that Magic extracted from it
+(parasitics "c"). bitcell_8t, replica_8t and bitcell_stack pass drc, lvs and
+pex.
 
 ================ ========= ======= ========== =========
 row              limit     worst   corner     state
 ================ ========= ======= ========== =========
 hold_snm         120 mV    451.7   sf_cold    met
 hold_snm_vs_6t   0 mV      62.3    fs_hot     met
-write_margin     200 mV    379.4   fs_hot     met
-zero_row_sharing +-4 mV    -34.5   ff_hot     unmet
+write_margin     200 mV    380.2   fs_hot     met
+zero_row_sharing +-4 mV    -35.3   ff_hot     unmet
 ================ ========= ======= ========== =========
 
-The cell measures 4.41 um by 6.325 um (27.89 um2) and its wiring
-capacitance is 7.17 fF. With the former read port (M7 1.68/9.79, M8
-0.42/0.15, ratio 0.725), in the sign-off run on the commit before, it
-measured 12.27 um by 7.165 um (87.91 um2), and the rows were 421.7 mV at
-sf_cold, 13.6 mV at fs_hot, 374.3 mV at fs_hot and -55.1 mV at ff_hot.
+The cell measures 3.67 um by 3.395 um (12.46 um2), and the wiring
+capacitance is 6.65 fF for bitcell_8t, 6.39 fF for replica_8t and 25.08 fF
+for bitcell_stack. The former drawing of the same sizing, with the read port
+in a band under the core, measured 4.41 um by 6.325 um (27.89 um2) with
+7.17 fF of wiring, and its rows were 451.7 mV, 62.3 mV, 379.4 mV and
+-34.5 mV at the same corners. With the former read port (M7 1.68/9.79, M8
+0.42/0.15, ratio 0.725) the cell measured 12.27 um by 7.165 um (87.91 um2),
+and the rows were 421.7 mV at sf_cold, 13.6 mV at fs_hot, 374.3 mV at fs_hot
+and -55.1 mV at ff_hot.
 
 The sharing row is a project row, not part of the specification. Charge
 sharing through the read port is gone, because M7 sits on RBL. The bench
 still reads RBL after the wordline pulse, and each falling wordline edge
 kicks the node between M7 and M8, which the kit's model carries to RBL
-through the gate of M7. On the resized cell RBL rises by 5.5 to 34.5 mV
-(tt -15.6, ss_cold -5.5, ff_hot -34.5, sf_cold -8.8, fs_hot -26.9 mV). The
-column reads RBL before the wordlines fall, and the bench is moved to that
-reading together with the layout of the replica cell, so the row stays open
-until then.
+through the gate of M7. On the redrawn cell RBL rises by 5.5 to 35.3 mV
+(tt -16.0, ss_cold -5.5, ff_hot -35.3, sf_cold -8.9, fs_hot -27.6 mV). The
+column reads RBL before the wordlines fall. The replica cell is now laid out,
+but the bench has not been moved to that reading, so the row stays open.
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
 hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
 
-6. Read port on whole cells
+7. Read port on whole cells
 ===========================
 
 The read port was run on the schematic by ``python -m temsa.readruns --kit
@@ -176,13 +233,13 @@ sigma of M7 and M8 from the kit's mismatch parameter, each times the current's
 sensitivity to its gate in a DC run without mismatch. The samples lie 15 %
 over it, inside the 20 % that the check allows.
 
-7. Bench time
+8. Bench time
 =============
 
 Each bench runs once per corner and loads the models once. The times below
-are wall-clock seconds of the extracted decks of the sign-off run above, each
-run again alone three times, one ngspice process with one thread per run, and
-the median taken. The machine was otherwise idle.
+are wall-clock seconds of the extracted decks of the sign-off run on the
+former drawing, each run again alone three times, one ngspice process with
+one thread per run, and the median taken. The machine was otherwise idle.
 
 ======== ======= =======
 corner   short   sharing
