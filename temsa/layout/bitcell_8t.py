@@ -17,7 +17,7 @@ REPLICA = "replica_8t"
 EDGE_DIFF = 135    # half of difftap.3
 EDGE_POLY = 105    # half of poly.2
 
-# Vertical gaps, nm
+# Rule-derived sizes, nm
 BAND_LOW   = kit.HALF_LICON + kit.PC_DIFF                 # n row top to the Q strap
 BAND_STEP  = 2 * kit.PAD_HALF_Y + kit.POLY_SPACE          # Q strap to the QB strap
 WL_HALF    = kit.MCON // 2 + kit.MET1_MCON                # wordline, met1
@@ -111,7 +111,6 @@ def draw(record, replica=False):
     if pc_m5 + kit.PAD_HALF_X <= m5.left or pc_m6 - kit.PAD_HALF_X >= m6.right:
         raise ValueError("write wordline contact misses its access gate")
 
-    # ========================================================================
     # ========================================================================
     # Rows, y
     # ========================================================================
