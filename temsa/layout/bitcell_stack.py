@@ -4,7 +4,7 @@
 import klayout.db as db
 
 from temsa.layout import bitcell_8t
-from temsa.layout.sky130 import Canvas
+from temsa.layout.sky130 import TRACK_HALF, Canvas
 
 CELL = "bitcell_stack"
 
@@ -32,11 +32,11 @@ def draw(record):
         # wordlines of this row
         for name in ("WWL", "RWL"):
             point = trans * db.Point(0, rails[name])
-            canvas.label("met1", f"{name}{row}", 2 * bitcell_8t.kit.TRACK_HALF, point.y)
+            canvas.label("met1", f"{name}{row}", 2 * TRACK_HALF, point.y)
 
     # shared rails and tracks
-    canvas.label("met1", "VSS", 2 * bitcell_8t.kit.TRACK_HALF, rails["VSS"])
-    canvas.label("met1", "VDDC", 2 * bitcell_8t.kit.TRACK_HALF, rails["VDDC"])
+    canvas.label("met1", "VSS", 2 * TRACK_HALF, rails["VSS"])
+    canvas.label("met1", "VDDC", 2 * TRACK_HALF, rails["VDDC"])
     for name, x in cells[False].tracks.items():
         canvas.label("met2", name, x, pitch // 2)
 
