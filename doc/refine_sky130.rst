@@ -146,6 +146,11 @@ least summed shortfall, which misses two. The dip of Q misses its budget (the
 least level of Q at least half the hold SNM over VDD_cim / 2) at tt, where Q
 falls from 1.404 V to 0.970 V. The step with M7 at the minimum width stays at
 42.4 mV at fs_hot, over the 40 mV that the narrow read pull-down fault needs.
+The engine takes that step from the DC current share. The fault run on whole
+cells (``python -m temsa.readruns``, section 6 of the SKY130 8T bitcell
+datasheet) gives 55.3 mV at fs_hot and more at the other corners, because a
+narrow M7 also pulls Q down less when RWL rises, so the DC share understates
+the fault's step.
 The hold SNM rows no longer bind: at 0.780 the hold SNM at fs_hot is 62.3 mV
 over the 6T read SNM, and the ratio was raised because Q then sits higher
 against the dip floor.
