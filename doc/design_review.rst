@@ -10,153 +10,223 @@ Design review of the column plan: coverage
 ===============================
 
 Each finding of the design review of the CIM column plan is owed a test or a
-run that shows its fix holds. The table below names that test or run and its
-state. A finding is open while the part that it concerns is not built, and its
-open item stands in ``signoff/pending``.
+run that shows its fix holds. The tables below give each finding's severity,
+its fix or the reason for none, the test or run that covers it, and its state.
+A finding is open while the part that it concerns is not built, and its open
+item stands in ``signoff/pending``. Severity is high where the column would
+give a wrong count or no decision, medium where a budget, a check or a fault
+would not hold, and low where only run time is at stake.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 44 20
+   :widths: 6 8 26 38 22
 
    * - finding
+     - severity
      - fix
      - test or run
      - state
    * - R1
+     - high
      - REFBL on two reference columns, 2k + 1 cells, REF[6:0]
      - pattern bench, counts k and k + 1 for every k and count 16 at k = 7
      - open, column not built
    * - R2
+     - high
      - 6T read SNM taken with VDDC and both write bitlines at the corner's
        vdd, hold SNM at VDD_cim, core frozen before the VDD_cim search
      - short bench (cells ``xrq`` and ``xrb`` at vdd, ``xhq`` and ``xhb`` at
-       VDD_cim), row hold_snm_vs_6t at all five corners in ``signoff run``
-     - bench built and run; the refinement sizes the core first at 1.80 V
-       and varies only M7, M8 and the ratio after it
-       (``tests/test_refine.py``, the port step and the short search)
+       VDD_cim), row hold_snm_vs_6t at all five corners in ``signoff run``;
+       the refinement sizes the core first at 1.80 V and varies only M7, M8
+       and the ratio after it (``tests/test_refine.py``, the port step and
+       the short search)
+     - done for the bitcell
    * - R3
-     - detector at 0.6 VDD, eight steps within VDD / 2
-     - short bench rbl_step and the offset design check at the count-8
-       common mode
-     - open, column not built
+     - high
+     - detector swing from 0.25 to 0.4 VDD, eight steps within VDD / 2
+     - short bench rbl_step and the offset design run at the count-8 common
+       mode; the engine holds the largest step under vdd / 16 at every
+       corner on whole cells (118.1 mV at ff_hot against 123.8 mV)
+     - engine part done; open, column not built
    * - R4
+     - medium
      - loop under 15 % of the window at ff_hot, M7 100 mV over threshold at
        ss_cold
-     - sizing refinement scores the ratio at every corner and keeps M7
-       110 mV over threshold at ss_cold (579 mV in its run); the loop budget
-       at ff_hot waits for the column benches
-     - M7 part built; loop open, column not built
+     - the refinement keeps M7 110 mV over threshold at ss_cold (595 mV in
+       its run); the loop is an estimate of 100 ps until the column's own
+       loop is simulated
+     - M7 part done; loop open, column not built
    * - R5
-     - M7 at least four times the minimum width (1.68 um on SKY130)
-     - sizing record; the narrow read pull-down fault against rbl_step, with
-       its hand calculation and schematic run per corner
-     - width in the record; fault open, column not built
+     - medium
+     - M7 at least twice the minimum width (0.84 um on SKY130), so that the
+       narrow read pull-down fault breaks rbl_step
+     - the fault worked out by hand and run on the schematic at every
+       corner with the whole-cell bench (``python -m temsa.readruns``,
+       section 7 of the SKY130 8T bitcell datasheet): 55.3 to 93.3 mV,
+       against 39.1 to 59.1 mV from the width ratio alone, because a narrow
+       M7 also pulls Q down less
+     - open: the step stays above 40 mV at every corner, so the fault would
+       not be caught at the present sizing; its [[fault]] entry comes with
+       the column
    * - R6
-     - Q and QB labelled in bitcell_8t, RBL, TBL and REFBL in cim_column,
-       every patch fault with a build
+     - medium
+     - Q and QB labelled in bitcell_8t and Q in replica_8t, RBL, TBL and
+       REFBL in cim_column, every patch fault with a build
      - ``tests/test_layout.py`` reads the labels from the built GDS, and the
-       short bench forces ``xhq.q`` on the extracted netlist in ``signoff run``
-     - bitcell done; column labels open
+       short and sharing benches force and probe ``xhq.q`` and ``xa0.q`` on
+       the extracted netlists in ``signoff run``
+     - cells done; column labels open
    * - R7
+     - medium
      - agreement check after both sign-off runs, failing on a missing report
      - agreement check with reports in tests/cases
      - open, not built
    * - R8
+     - medium
      - searches read by measurements that cannot miss
-     - the short bench writes whole curves and the write-margin ramp, and
-       ``temsa.snm`` and ``temsa.write_margin`` compute the figures, so no
-       ngspice measurement can miss; ``tests/test_write_margin.py`` and
-       ``tests/test_snm.py`` give missing, garbled and glitched curves, which
-       fail
-     - done for the bitcell; engine and offset bisection open
+     - the short and sharing benches write whole curves, and ``temsa.snm``,
+       ``temsa.write_margin`` and ``temsa.readport`` compute the figures, so
+       no ngspice measurement can miss; the tests give missing, garbled and
+       glitched curves, which fail; the engine scores a candidate with no
+       hold eye or no trip as infeasible (``tests/test_refine.py``)
+     - done for the bitcell and the engine; offset search open
    * - R9
+     - medium
      - energy budget at ff_hot with every switching node
      - short bench energy_pj at every corner
      - open, column not built
    * - R10
+     - low
      - pattern test in a bench of its own
-     - configuration lists ``pattern`` apart from ``short``
+     - configuration lists ``pattern`` apart from ``short``, and bench times
+       are kept in the bitcell datasheet
      - open, column not built
 
-2. Cases of the second review
-=============================
+2. Findings of the second round
+===============================
 
-Four cases came from a second reading of the plan. Each was taken as far as
-the parts that exist allow.
+The second round concerns the read port and the read sequence, and each of
+its findings came from a simulation.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 40 20
+   :widths: 6 8 26 38 22
+
+   * - finding
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R11
+     - high
+     - replica_8t keeps its storage core with QB on VSS, drawn by the same
+       generator in the same outline; the engine scores the read port on
+       whole cells
+     - row tracking_error of the sharing bench (eight bitcell_8t storing 1
+       against eight replica_8t, within 0.1 step) on the extracted cells in
+       ``signoff run``, which CI runs; the whole-cell design run of
+       ``python -m temsa.readruns`` adds a line of replicas with M7's gate
+       tied to VDDC, which leads by 3.4 to 12.5 steps
+     - met, -0.056 step at sf_cold on the extracted cells
+   * - R12
+     - high
+     - two equal isolation switches open at the detector's trip, the
+       comparator decides on the held inputs, RWL is released after the
+       switches open
+     - design run of ``python -m temsa.readruns`` on the schematic (count
+       8 on RBL, the k = 7 reference on REFBL, CMOS switches of 1.0/0.15 um,
+       20 fF held per side standing in for the comparator): the held inputs
+       move by 8 to 27 uV from the switches' opening to a clock 100 ps
+       later, at every corner, against 1 mV
+     - design run done; the switches, the comparator and the whole loop
+       come with the strongarm and cim_column issues
+   * - R13
+     - high
+     - M7 and M8 sized against the read-port mismatch first; the tracking
+       error and the dip of Q bound M7's gate area from above
+     - the engine's 200 samples per candidate at ss_cold, and 1,000 samples
+       in the design run, 1.208 % of the mean current (0.124 step at
+       k = 7), checked against a hand sigma of 1.052 %; row dip_of_q of the
+       sharing bench on the extracted cells
+     - mismatch met; dip_of_q met on the extracted cells (41.1 mV clear at
+       tt) while the schematic misses by 31.9 mV; the plan's M8 wider than
+       the minimum is not taken, as the budget is met without it
+   * - R14
+     - medium
+     - offset and read-port mismatch add in quadrature, the reference error
+       whole: 9 mV plus the root sum of 15 and 12 mV gives 28.2 mV against
+       30 mV on SKY130, and 7.5 mV plus that of 12 and 10 mV gives 23.1 mV
+       against 25 mV on SG13G2
+     - plan arithmetic; the offset row of the strongarm issue and the
+       column's mismatch run at k = 7 of the cim_column issue measure the
+       terms
+     - arithmetic only; not built yet
+   * - R15
+     - low
+     - 40 samples at tt at both common modes, each flip point from one
+       transient on a slow ramp; ss_cold and ff_hot as a design run
+     - offset bench and its time per corner, strongarm issue
+     - not built yet
+
+3. Cases of the outside review and of the bitcell work
+======================================================
+
+The outside review of the plan gave four cases, and the first bitcell gave
+one finding of its own (B1). The table says how the plan now handles each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 38 22
 
    * - case
-     - finding
-     - run and outcome
+     - severity
+     - fix
+     - test or run
      - state
    * - 1
-     - An active row that stores 0 shares the charge of the node between M7
-       and M8 with RBL when M8 sits on RBL, and is counted.
-     - Sixteen rows storing 0 on a 40 fF RBL at tt (schematic design run).
-       With M8 on RBL, RBL fell 291 mV. With M7 on RBL and M8 on VSS, as
-       bitcell_8t is now drawn, it fell 0.03 mV. The bench ``sharing`` keeps
-       the case as row zero_row_sharing of the project's configuration
-       (within 4 mV, a tenth of the least step), read after the wordline
-       pulse. On the extracted cell RBL rises 10 to 59 mV, carried by the
-       long channel of M7 (see the bitcell datasheet).
-     - charge sharing fixed in the cell; the row is unmet until the read
-       port is resized, and the column's pattern bench must also evaluate k
-       and k + 1 with every zero row active (open)
+     - high
+     - Active rows that store 0 shared the charge of the node between M7
+       and M8 with RBL. M7 is now on RBL and M8 on VSS.
+     - row zero_row_sharing of the sharing bench (sixteen rows storing 0 on
+       40 fF, within 4 mV, read at the opening of the switches before the
+       wordlines fall) on the extracted cells; the pattern bench must also
+       evaluate counts k and k + 1 with every zero row active
+     - charge sharing fixed; the row is listed in ``signoff/pending`` with
+       its figure on the layout; pattern bench open
    * - 2
-     - Comparator kickback moves RBL twice as far as REFBL.
-     - The REFBL dummy must be a clocked copy of the input device, and the
-       offset bench must drive the comparator from floating C_RBL and
-       C_REFBL.
+     - medium
+     - Comparator kickback moved RBL twice as far as REFBL. The isolation
+       switches of R12 keep the kickback on the held side, where both inputs
+       see the same switch and held capacitance, which replaces the clocked
+       REFBL dummy.
+     - offset bench through the switches and their held capacitance, from
+       40 fF and 80 fF lines, strongarm issue
      - not built yet, rule in the comparator_offset row of
        ``signoff/pending``
    * - 3
-     - Read-port mismatch is missing from the decision margin.
-     - The half-step budget must hold 3-sigma read-port mismatch, M7's area
-       must be sized from it, and the column must be run with mismatch
-       samples at k = 7, counts 7 and 8, at ss_cold.
-     - not built yet, rule in the pattern row of ``signoff/pending``
+     - high
+     - Read-port mismatch was missing from the decision margin. It is the
+       mismatch budget of R13 (0.2 step at k = 7) inside the half step of
+       R14.
+     - the engine's and the design run's mismatch samples (R13); the
+       column's run with read-port mismatch samples at k = 7, counts 7 and
+       8, at ss_cold, cim_column issue
+     - read stack done; column run not built yet, rule in the pattern row
+       of ``signoff/pending``
    * - 4
-     - Comparator offset is never checked near VDD.
-     - Offset must be measured at the k = 0 and k = 7 common modes at every
-       corner of the locked file, and the worse reported as offset_mv.
+     - medium
+     - Comparator offset was never checked near VDD. It is taken at the
+       k = 0 and k = 7 common modes and the worse is reported.
+     - offset bench at both common modes, strongarm issue
      - not built yet, rule in the comparator_offset row of
        ``signoff/pending``
-
-3. Findings of the bitcell work
-===============================
-
-One finding came from the runs of the bitcell and the Table I study. It is not
-part of either review and has no fix yet.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 40 20
-
-   * - finding
-     - case
-     - run and outcome
-     - state
    * - B1
-     - The read pull-down M7 is long (12 um at 1.68 um wide in the
-       first-order sizing, 9.79 um after the refinement) to hold the read
-       current at 3 to 10 uA with its gate at VDD_cim. When RWL turns M8 on,
-       the node between M7 and M8 falls, the channel of M7 fills partly from
-       its drain, and RBL is lifted.
-     - Three attempts are recorded. First, M7 was put on RBL and M8 on VSS,
-       which removed charge sharing (case 1) but left the kick. Second, the
-       sharing bench was given a switched precharge and a read after the
-       wordline pulse, as the comparator sees it: sixteen stored-0 rows lift
-       RBL by 10 to 59 mV on the extracted cell. Third, the refinement
-       shortened M7 to the least length that the read window allows at the
-       least VDD_cim: 9 to 55 mV (ff_hot worst), and one stored-1 cell on
-       40 fF at tt lifts RBL by 385 mV instead of 535 mV. At 1.305 V, tt and
-       27 C the access time is 5.9 ns against 0.43 ns from the read current
-       (``tests/test_checks.py``). The lift scales with M7's gate area, which
-       is least at the least width, and R5 fixes that width, so the plan as
-       it stands cannot close the row.
-     - open, listed in ``signoff/pending`` under the sharing row and the
-       access-time check; it needs a decision on the plan (bitline load,
-       VDD_cim, a keeper or the wordline timing)
+     - high
+     - RBL was lifted by the wordline edge through a long M7 (9.79 um). M7
+       was shortened to 1.93 um, RBL is read before the wordlines fall, and
+       the matched replica tracks the kick of the rows storing 1 (R11 to
+       R13).
+     - sharing bench on the extracted cells (zero_row_sharing and
+       tracking_error); access-time check of ``tests/test_checks.py``
+     - tracking met; the access time misses its hand check (502 ps against
+       185 ps) and is listed in ``signoff/pending``

@@ -155,6 +155,12 @@ The hold SNM rows no longer bind: at 0.780 the hold SNM at fs_hot is 62.3 mV
 over the 6T read SNM, and the ratio was raised because Q then sits higher
 against the dip floor.
 
+The engine scores the dip on the schematic, whose devices carry no drain
+areas. On the extracted cells of the sign-off run the storage node also
+carries the junctions of M3, M4 and M6 and its wiring, and the least level of
+Q clears its bound at every corner (41.1 mV at tt), so the project row
+dip_of_q is met there while the engine's budget is not.
+
 The two misses pull against each other. With the swing at its floor of
 0.25 vdd, the step at the slow corners is 50.6 mV from the swing and the rest
 from the 100 ps loop, so the least step cannot fall much under 78 mV without a

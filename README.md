@@ -2,7 +2,7 @@
 
 TEMSA (Two-kit Equal-Margin Sizing Assistant) is a Python package that sizes decoupled-read SRAM cells, following the method of Comparative BTI Reliability Analysis of SRAM Cell Designs in Nano-Scale CMOS Technology (Section III). The 6T cell is judged at nominal supply, and the 8T and 10T core supplies are lowered until their hold SNM equals the 6T read SNM. The sizing is proven on a compute-in-memory column of sixteen 8T cells, laid out and signed off on SKY130 and, later, on SG13G2.
 
-The first block, the SKY130 8T bitcell, is built from its sizing record (sizing/sky130.toml) into a netlist, benches and a layout. The cell measurements, the first-order sizing, the sizing refinement and the Table I comparison run on SKY130:
+The first blocks, the SKY130 8T bitcell and its timing replica, are built from the sizing record (sizing/sky130.toml) into netlists, benches and layouts, together with a four-row stack that shows how the two cells abut in a column. The cell measurements, the first-order sizing, the sizing refinement and the Table I comparison run on SKY130:
 
     python -m temsa.first_order --kit sky130
     temsa size --kit sky130
