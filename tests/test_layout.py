@@ -14,7 +14,8 @@ from temsa.record import RecordError, record_path
 PORTS = ("WBL", "WBLB", "RBL", "WWL", "RWL", "VDDC", "VSS")
 NETS = PORTS + ("Q", "QB")
 STACK_PORTS = ("WBL", "WBLB", "RBL", "VDDC", "VSS") + tuple(f"{name}{row}" for name in ("WWL", "RWL") for row in range(4))
-METAL_LABELS = {LAYERS[name] for name in ("met1.label", "met2.label")}
+METAL_LABELS = {LAYERS[name] for name in ("met1.label", "met2.label", "met3.label")}
+WIRING = ("li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
 def _labels(layout, top):
@@ -24,6 +25,41 @@ def _labels(layout, top):
         if (info.layer, info.datatype) in METAL_LABELS:
             labelled |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     return labelled
+
+
+def _label(layout, top, metal, text):
+    """The one label of a net on a metal, as a point in um."""
+    index = layout.layer(*LAYERS[f"{metal}.label"])
+    points = [shape.dtext.position() for shape in top.shapes(index).each()
+              if shape.is_text() and shape.text_string == text]
+    assert len(points) == 1, f"{text} has {len(points)} labels on {metal}"
+    return points[0]
+
+
+def _nets(layout, top):
+    """Connectivity of the wiring from li to met3, named by the metal labels."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in WIRING}
+    for name in WIRING:
+        l2n.connect(layers[name])
+    for low, cut, high in zip(WIRING[::2], WIRING[1::2], WIRING[2::2]):
+        l2n.connect(layers[low], layers[cut])
+        l2n.connect(layers[cut], layers[high])
+    for metal in ("met1", "met2", "met3"):
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label"))
+    l2n.extract_netlist()
+
+    def net(metal, point):
+        found = l2n.probe_net(layers[metal], point)
+        return found.expanded_name() if found else None
+    return net
+
+
+def _met3_edge_to_edge(layout, top, x):
+    """Whether met3 covers the vertical line at x (um) from the bottom edge to the top."""
+    centre = round(x * 1000)
+    line = db.Region(db.Box(centre - 1, 0, centre + 1, top.bbox().top))
+    return (line - db.Region(top.shapes(layout.layer(*LAYERS["met3"])))).is_empty()
 
 
 def _read_port(folder, m7, m8):
@@ -78,6 +114,34 @@ def test_stack_is_four_pitches(kit_cells):
     layout, top = kit_cells["bitcell_stack"]
     assert top.bbox() == db.Box(0, 0, cell.width(), 4 * cell.height())
     assert set(STACK_PORTS) <= _labels(layout, top)
+
+
+@pytest.mark.parametrize("name", ["bitcell_8t", "replica_8t"])
+def test_read_bitline_shield(kit_cells, name):
+    # RBL on met3 from edge to edge; under it, where it passes the RWL rail,
+    # met2 tied to VSS
+    layout, top = kit_cells[name]
+    rbl = _label(layout, top, "met3", "RBL")
+    rwl = _label(layout, top, "met1", "RWL")
+    net = _nets(layout, top)
+    crossing = db.DPoint(rbl.x, rwl.y)
+    assert net("met3", crossing) == "RBL"
+    assert net("met2", crossing) == "VSS"
+    assert net("met1", crossing) == "RWL"
+    assert _met3_edge_to_edge(layout, top, rbl.x)
+
+
+def test_stack_read_bitline(kit_cells):
+    # one RBL on met3 through the four rows, shielded at every RWL rail
+    layout, top = kit_cells["bitcell_stack"]
+    rbl = _label(layout, top, "met3", "RBL")
+    net = _nets(layout, top)
+    for row in range(4):
+        rwl = _label(layout, top, "met1", f"RWL{row}")
+        crossing = db.DPoint(rbl.x, rwl.y)
+        assert net("met3", crossing) == "RBL"
+        assert net("met2", crossing) == "VSS"
+    assert _met3_edge_to_edge(layout, top, rbl.x)
 
 
 def test_read_port_range(tmp_path):

@@ -291,6 +291,13 @@ def draw(record, replica=False):
     canvas.box("li", x_rbl - li_half, y_rbl - li_half, x_rbl + li_half, u_rbl)
     kit.via_stack(canvas, x_rbl, y_rbl)
 
+    # Q strap on over M7's gate, under the RBL contact. Without it the
+    # contact's li faces the M8 contact on RWL across the bare gate, some
+    # 4 aF in Magic's sidewall model.
+    if y_rbl - li_half - (y_low + li_half) >= kit.LI_SPACE:
+        rbl_li_right = read_right - read_rbl[0] + kit.LI_PAD_HALF
+        canvas.box("li", pc_m7, y_low - li_half, rbl_li_right, y_low + li_half)
+
     # ========================================================================
     # Taps, wells and implants
     # ========================================================================
@@ -338,9 +345,55 @@ def draw(record, replica=False):
     kit.via(canvas, x_vddc, y_vddc_via)
 
     track = kit.TRACK_HALF
-    tracks = {"WBLB": x_wblb, "VDDC": x_vddc, "VSS": x_vss, "WBL": x_wbl, "RBL": x_rbl}
+    tracks = {"WBLB": x_wblb, "VDDC": x_vddc, "VSS": x_vss, "WBL": x_wbl}
     for x in tracks.values():
         canvas.box("met2", x - track, bottom, x + track, top)
+
+    # ========================================================================
+    # Read bitline
+    # ========================================================================
+    # RBL runs on met3 over a VSS strip of met2 that reaches from the bottom
+    # edge to just under RBL's via stack. On met2 the bitline crossed the RWL
+    # rail and took about 46 aF from it per cell, which sixteen rising
+    # wordlines turned into a 20 mV lift of RBL.
+    #
+    # Magic spreads an edge's fringe over 8 um, so a met3 edge still sees
+    # the RWL rail through the gaps between the met2 tracks. A VSS stub of
+    # met3 beside RBL across the RWL band ends that fringe over the strip,
+    # because the extractor stops a fringe at the nearest shape of the same
+    # layer.
+
+    shield_left = x_wbl + track + kit.MET2_SPACE
+    x_rbl_track = shield_left + kit.MET3_SPACE + kit.MET3_WIDTH // 2
+    rbl_left, rbl_right = x_rbl_track - kit.MET3_WIDTH // 2, x_rbl_track + kit.MET3_WIDTH // 2
+    canvas.box("met3", rbl_left, bottom, rbl_right, top)
+
+    # RBL via2, on met2 from the contact's via
+    pad_half = max(kit.VIA_PAD_HALF_Y, kit.VIA2_PAD_HALF_Y)
+    pad_left = min(x_rbl - kit.VIA_PAD_HALF_X, x_rbl_track - kit.VIA2_PAD_HALF_X)
+    pad_right = max(x_rbl + kit.VIA_PAD_HALF_X, x_rbl_track + kit.VIA2_PAD_HALF_X)
+    canvas.box("met2", pad_left, y_rbl - pad_half, pad_right, y_rbl + pad_half)
+    canvas.centred("met3", x_rbl_track, y_rbl, kit.MET3_PAD_HALF, kit.MET3_PAD_HALF)
+    kit.via2(canvas, x_rbl_track, y_rbl)
+
+    # VSS strip, tied to the VSS rail
+    shield_top = y_rbl - pad_half - kit.MET2_SPACE
+    if rbl_right + kit.MET3_SPACE // 2 > right or shield_top <= y_wwl + wl:
+        raise ValueError("the read bitline and its VSS strip do not fit beside the WBL track")
+    canvas.box("met2", shield_left, bottom, right, shield_top)
+    kit.via(canvas, kit.snap((shield_left + right) / 2), y_vss_via)
+
+    # VSS stub across the RWL band, on a met2 flag of the VSS track
+    flag_right = x_wbl - track - kit.MET2_SPACE
+    x_stub_via = flag_right - kit.VIA2_PAD_HALF_X
+    y_stub_via = bottom + max(kit.VIA2_PAD_HALF_Y, (kit.VIA2 + kit.VIA2_SPACE) // 2)
+    flag_top = y_stub_via + kit.VIA2_PAD_HALF_Y
+    stub_top = y_rwl + wl + kit.MET3_SPACE
+    canvas.box("met2", x_vss - track, bottom, flag_right, flag_top)
+    canvas.box("met3", x_stub_via - kit.MET3_PAD_HALF, bottom, shield_left, stub_top)
+    kit.via2(canvas, x_stub_via, y_stub_via)
+    if y_rbl - kit.MET3_PAD_HALF - stub_top < kit.MET3_SPACE:
+        raise ValueError("the VSS stub runs into RBL's via2")
 
     # Port labels
     rails = {"VSS": y_vss_via, "RWL": y_rwl, "WWL": y_wwl, "VDDC": y_vddc_via}
@@ -350,14 +403,16 @@ def draw(record, replica=False):
     canvas.label("met2", "WBLB", x_wblb, n_wblb[0])
     canvas.label("met2", "WBL", x_wbl, n_wbl[0])
     canvas.label("met2", "VSS", x_vss, n_vss[0])
-    canvas.label("met2", "RBL", x_rbl, y_rbl)
+    canvas.label("met3", "RBL", x_rbl_track, y_rbl)
+    lines = {name: ("met2", x) for name, x in tracks.items()}
+    lines["RBL"] = ("met3", x_rbl_track)
 
     # frame corner to the origin, so the tiling pitch is the cell box
     canvas.shift(-left, -bottom)
     canvas.finish()
     canvas.pitch = (right - left, top - bottom)
     canvas.rails = {name: y - bottom for name, y in rails.items()}
-    canvas.tracks = {name: x - left for name, x in tracks.items()}
+    canvas.tracks = {name: (metal, x - left) for name, (metal, x) in lines.items()}
     return canvas
 
 

@@ -37,8 +37,8 @@ def draw(record):
     # shared rails and tracks
     canvas.label("met1", "VSS", 2 * TRACK_HALF, rails["VSS"])
     canvas.label("met1", "VDDC", 2 * TRACK_HALF, rails["VDDC"])
-    for name, x in cells[False].tracks.items():
-        canvas.label("met2", name, x, pitch // 2)
+    for name, (metal, x) in cells[False].tracks.items():
+        canvas.label(metal, name, x, pitch // 2)
 
     canvas.finish()
     canvas.pitch = (width, len(ROWS) * pitch)

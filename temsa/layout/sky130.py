@@ -24,12 +24,15 @@ LAYERS = {
     "met1":        (68, 20),
     "via":         (68, 44),
     "met2":        (69, 20),
+    "via2":        (69, 44),
+    "met3":        (70, 20),
     "li.label":    (67, 5),
     "met1.label":  (68, 5),
     "met2.label":  (69, 5),
+    "met3.label":  (70, 5),
 }
 
-CUTS = ("licon", "mcon", "via")
+CUTS = ("licon", "mcon", "via", "via2")
 
 # ============================================================================
 # Logic rules, nm
@@ -77,6 +80,14 @@ MET_VIA         = 55     # via.4a and m2.4
 MET_VIA_END     = 85     # via.5a and m2.5
 MET2_SPACE      = 140    # m2.2
 
+VIA2            = 200    # via2.1a
+VIA2_SPACE      = 200    # via2.2
+MET2_VIA2       = 40     # via2.4
+MET2_VIA2_END   = 85     # via2.5
+MET3_WIDTH      = 300    # m3.1
+MET3_SPACE      = 300    # m3.2
+MET3_VIA2       = 65     # m3.4
+
 # Derived sizes
 HALF_LICON      = LICON // 2
 LICON_PITCH     = LICON + LICON_SPACE
@@ -89,6 +100,9 @@ VIA_PAD_HALF_X  = VIA // 2 + MET_VIA               # met1 or met2 around a via
 VIA_PAD_HALF_Y  = VIA // 2 + MET_VIA_END
 TRACK_HALF      = VIA_PAD_HALF_X                   # met2 track carrying vias
 RAIL_HALF       = VIA_PAD_HALF_X + 20              # met1 rail, room for a via
+VIA2_PAD_HALF_X = VIA2 // 2 + MET2_VIA2            # met2 around a via2
+VIA2_PAD_HALF_Y = VIA2 // 2 + MET2_VIA2_END
+MET3_PAD_HALF   = VIA2 // 2 + MET3_VIA2            # met3 around a via2
 STEP_REGION     = GATE_EXTENSION + POLY_DIFF       # shortest region with a width step
 HALF_STEP       = 165                              # half of STEP_REGION, on grid
 
@@ -237,6 +251,11 @@ def via_stack(canvas, x, y, across=False):
 def via(canvas, x, y):
     """Via from met1 to met2 where both are already drawn."""
     canvas.centred("via", x, y, VIA // 2, VIA // 2)
+
+
+def via2(canvas, x, y):
+    """Via2 from met2 to met3 where both are already drawn."""
+    canvas.centred("via2", x, y, VIA2 // 2, VIA2 // 2)
 
 
 # ============================================================================
