@@ -38,7 +38,7 @@ port   layer     function
 ====== ========= ===================================================
 WBL    met2      write bitline, Q side
 WBLB   met2      write bitline, QB side
-RBL    met2      read bitline
+RBL    met3      read bitline
 WWL    met1      write wordline
 RWL    met1      read wordline
 VDDC   met1/met2 core supply, also ties the n-well
@@ -66,12 +66,44 @@ and the read column.
 
 The cell box is the tiling pitch. Rows alternate mirrored about the
 horizontal edges, which carry the VSS rail at the bottom and the VDDC rail at
-the top. Each cell draws its half of a rail, 0.30 um of met1, so a rail shared
-by two rows is 0.60 um wide and centred on the edge. The met2 tracks WBLB,
-VDDC, VSS, WBL and RBL run from edge to edge and join by abutment. The taps
-are not shared. A tap that met the edge would need its implant, and the n-well
-tap its well, beyond the cell box, so each cell carries its own taps. The
-left and right edges also abut a mirrored neighbour.
+the top. Each cell draws its half of a rail, 0.30 um of met1, so a rail
+shared by two rows is 0.60 um wide and centred on the edge. The met2 tracks
+WBLB, VDDC, VSS and WBL and the met3 track RBL run from edge to edge and join
+by abutment. The taps are not shared. A tap that met the edge would need its
+implant, and the n-well tap its well, beyond the cell box, so each cell
+carries its own taps. The left and right edges also abut a mirrored
+neighbour.
+
+RBL is shielded from RWL, which rises under every active row while a row
+storing 0 must leave RBL alone. The RBL track (met3, 0.30 um) runs over a
+strip of met2 tied to VSS, which spans the cell from 0.14 um right of the WBL
+track to the right edge and from the bottom edge to 0.14 um under the via
+stack of RBL's contact near the top. The strip joins the VSS rail through a
+via at the bottom edge and merges with that of the mirrored row. Two more
+shapes keep Magic's extraction from finding a path around the strip. A VSS
+stub of met3 lies 0.30 um left of RBL across the RWL band, tied through via2
+to a met2 flag of the VSS track, because the extractor spreads the fringe of
+a met3 edge over 8 um and would otherwise reach the RWL rail through the gaps
+between the met2 tracks. The li strap of Q runs on over M7's gate under the
+RBL contact, so that the contact's li faces Q rather than the M8 contact on
+RWL. The coupling of RBL to the other nets of one extracted bitcell_8t is
+listed below, with RBL on met2 before the shield and on met3 after it.
+
+========= ============== =============
+net       met2 RBL, aF   met3 RBL, aF
+========= ============== =============
+RWL       46.2           0
+tail      4.2            0
+WWL       55.5           15.5
+WBL       247.4          60.0
+Q         101.9          103.2
+VDDC      103.3          98.9
+VSS       241.4          674.8
+total     801            960
+========= ============== =============
+
+Magic reports no coupling of RBL to RWL or to the tail after the shield.
+The RBL tracks of two mirrored neighbours lie 1.24 um apart.
 
 The table gives the outline of both cells and what sets it.
 
@@ -139,9 +171,10 @@ figures are computed by ``temsa.snm`` and ``temsa.write_margin`` in the post
 script ``benches/short_post.py``.
 
 The sharing bench holds sixteen cells that store 0 on a 40 fF RBL, which is
-precharged to vdd through a switch that opens at 0.5 ns. Every RWL is pulsed
-from 1 ns to 4 ns, and the change of RBL is read at 5 ns, after the wordlines
-have fallen, as the column's comparator would see it.
+precharged to vdd by a kit pfet released at 0.5 ns. RWL rises at 1 ns and
+stays high. The change of RBL is read from the foot of the wordline edge to
+the opening of the isolation switches, one loop delay after the detector's
+trip on a replica line, before the wordlines fall.
 
 6. Results
 ==========
@@ -151,33 +184,33 @@ the layout of section 3, on the netlist that Magic extracted from it
 (parasitics "c"). bitcell_8t, replica_8t and bitcell_stack pass drc, lvs and
 pex.
 
-================ ========= ======= ========== =========
-row              limit     worst   corner     state
-================ ========= ======= ========== =========
-hold_snm         120 mV    451.7   sf_cold    met
-hold_snm_vs_6t   0 mV      62.3    fs_hot     met
-write_margin     200 mV    380.2   fs_hot     met
-zero_row_sharing +-4 mV    -35.3   ff_hot     unmet
-================ ========= ======= ========== =========
+================ =========== ======= ========== =========
+row              limit       worst   corner     state
+================ =========== ======= ========== =========
+hold_snm         120 mV      451.7   sf_cold    met
+hold_snm_vs_6t   0 mV        62.3    fs_hot     met
+write_margin     200 mV      378.9   fs_hot     met
+zero_row_sharing +-4 mV      -1.17   ff_hot     met
+tracking_error   +-0.1 step  -0.053  sf_cold    met
+dip_of_q         0 mV        44.3    tt         met
+================ =========== ======= ========== =========
 
-The cell measures 3.67 um by 3.395 um (12.46 um2), and the wiring
-capacitance is 6.65 fF for bitcell_8t, 6.39 fF for replica_8t and 25.08 fF
-for bitcell_stack. The former drawing of the same sizing, with the read port
-in a band under the core, measured 4.41 um by 6.325 um (27.89 um2) with
-7.17 fF of wiring, and its rows were 451.7 mV, 62.3 mV, 379.4 mV and
--34.5 mV at the same corners. With the former read port (M7 1.68/9.79, M8
-0.42/0.15, ratio 0.725) the cell measured 12.27 um by 7.165 um (87.91 um2),
-and the rows were 421.7 mV at sf_cold, 13.6 mV at fs_hot, 374.3 mV at fs_hot
-and -55.1 mV at ff_hot.
+The cell measures 3.67 um by 3.395 um (12.46 um2), and the wiring capacitance
+is 7.59 fF for bitcell_8t, 7.33 fF for replica_8t and 28.83 fF for
+bitcell_stack. With RBL on met2 across the RWL rail, the same outline had
+6.65 fF, 6.39 fF and 25.08 fF, write_margin was 380.2 mV, and RBL rose by
+19.0 to 25.0 mV in the zero-row figure. The former drawing of the same
+sizing, with the read port in a band under the core, measured 4.41 um by
+6.325 um (27.89 um2) with 7.17 fF of wiring, and its rows were 451.7 mV,
+62.3 mV, 379.4 mV and -34.5 mV at the same corners. With the former read port
+(M7 1.68/9.79, M8 0.42/0.15, ratio 0.725) the cell measured 12.27 um by
+7.165 um (87.91 um2), and the rows were 421.7 mV at sf_cold, 13.6 mV at
+fs_hot, 374.3 mV at fs_hot and -55.1 mV at ff_hot.
 
 The sharing row is a project row, not part of the specification. Charge
-sharing through the read port is gone, because M7 sits on RBL. The bench
-still reads RBL after the wordline pulse, and each falling wordline edge
-kicks the node between M7 and M8, which the kit's model carries to RBL
-through the gate of M7. On the redrawn cell RBL rises by 5.5 to 35.3 mV
-(tt -16.0, ss_cold -5.5, ff_hot -35.3, sf_cold -8.9, fs_hot -27.6 mV). The
-column reads RBL before the wordlines fall. The replica cell is now laid out,
-but the bench has not been moved to that reading, so the row stays open.
+sharing through the read port is gone, because M7 sits on RBL. With RBL
+shielded from RWL, the zero-row figure is -0.20 mV at tt, +0.01 mV at
+ss_cold, -1.17 mV at ff_hot, +0.00 mV at sf_cold and -0.76 mV at fs_hot.
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
 hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
