@@ -155,8 +155,9 @@ M8     nfet   0.42/0.30 read access switch
 The VDD_cim ratio is 0.780, so VDD_cim is 1.404 V at 1.80 V, and the
 detector swing of the column is 0.25 vdd. The read stack carries 23.6 uA at
 tt, 17.7 uA at ss_cold, 26.7 uA at ff_hot and 12.8 uA at fs_hot (schematic,
-DC with RBL at vdd, from the same run). Two read-port budgets are missed by
-the chosen sizing and stay open (section 6).
+DC with RBL at vdd, from the same run). Two of the engine's read-port
+budgets, both scored on the schematic, are missed by the chosen sizing and
+stay open (section 7).
 
 5. Measurements
 ===============
@@ -170,17 +171,38 @@ node passes vdd / 2. The lesser of the two write directions is reported. The
 figures are computed by ``temsa.snm`` and ``temsa.write_margin`` in the post
 script ``benches/short_post.py``.
 
-The sharing bench holds sixteen cells that store 0 on a 40 fF RBL, which is
-precharged to vdd by a kit pfet released at 0.5 ns. RWL rises at 1 ns and
-stays high. The change of RBL is read from the foot of the wordline edge to
-the opening of the isolation switches, one loop delay after the detector's
-trip on a replica line, before the wordlines fall.
+The sharing bench holds three lines of 40 fF, each precharged to vdd by a
+kit pfet released at 0.5 ns, under one read wordline that rises at 1 ns and
+stays high. The first carries sixteen bitcell_8t storing 0, the second eight
+bitcell_8t storing 1 and the third eight replica_8t. The detector trips when
+the replica line has fallen by the record's swing (0.25 vdd), and the
+isolation switches open one loop delay (100 ps) later, before the wordlines
+fall. The post script ``benches/sharing_post.py`` reads three figures from
+the waves.
+
+================= ==========================================================
+figure            definition
+================= ==========================================================
+rbl_drop_mv       fall of the zero-row line from the foot of the wordline
+                  edge (1 % of vdd) to the opening of the switches
+tracking_steps    array line less the detector's level at the trip, in
+                  steps (the array line's fall at the opening over eight)
+dip_clear_mv      least level of Q in the first array cell after RWL rises,
+                  less VDD_cim / 2 and half the hold SNM of the same cell
+================= ==========================================================
+
+The hold SNM of the last row is drawn in the same deck by a DC butterfly at
+VDD_cim, so that each corner's bound comes from that corner. The 50 % point of
+the wordline edge is not used for the zero-row figure, because the edge kicks
+RBL for some 30 ps and that point would read the kick rather than the level
+before it.
 
 6. Results
 ==========
 
 The figures below are from ``signoff run signoff/cim_column_sky130.toml`` on
-the layout of section 3, on the netlist that Magic extracted from it
+the tree of the commit that took the zero-row row off ``signoff/pending``,
+with the layout of section 3, on the netlist that Magic extracted from it
 (parasitics "c"). bitcell_8t, replica_8t and bitcell_stack pass drc, lvs and
 pex.
 
@@ -207,10 +229,32 @@ sizing, with the read port in a band under the core, measured 4.41 um by
 7.165 um (87.91 um2), and the rows were 421.7 mV at sf_cold, 13.6 mV at
 fs_hot, 374.3 mV at fs_hot and -55.1 mV at ff_hot.
 
-The sharing row is a project row, not part of the specification. Charge
-sharing through the read port is gone, because M7 sits on RBL. With RBL
-shielded from RWL, the zero-row figure is -0.20 mV at tt, +0.01 mV at
-ss_cold, -1.17 mV at ff_hot, +0.00 mV at sf_cold and -0.76 mV at fs_hot.
+The three sharing rows are project rows, not part of the specification.
+Charge sharing through the read port is gone, because M7 sits on RBL. With
+RBL shielded from RWL, the zero-row figure is -0.20 mV at tt, +0.01 mV at
+ss_cold, -1.17 mV at ff_hot, +0.00 mV at sf_cold and -0.76 mV at fs_hot. The
+tracking error lies between -0.053 and -0.007 step. The dip of Q clears its
+bound by 44.3 mV at tt and more elsewhere, while the same bench on the
+schematic misses it by up to 31.9 mV (section 7). The extracted storage node
+carries the drain junctions of M3, M4 and M6 and its wiring, which the
+schematic leaves out, and Q falls by some 75 mV less.
+
+The cell is compared below with two cells of the kit's SRAM library, whose
+sizes are read from their LEF abstracts. Both are drawn under the SRAM rule
+exceptions, which the logic rules used here do not allow, and M7 of
+bitcell_8t alone is 0.84 um by 1.93 um.
+
+=============== ==================================== ============ =========
+cell            name                                 size, um     area, um2
+=============== ==================================== ============ =========
+this 8T cell    bitcell_8t (logic rules)             3.67 x 3.395 12.46
+OpenRAM 8T cell sky130_fd_bd_sram__openram_dp_cell   3.12 x 1.975 6.16
+kit 6T cell     sky130_fd_bd_sram__sram_sp_cell      1.20 x 1.58  1.90
+=============== ==================================== ============ =========
+
+The OpenRAM cell is its dual-port cell, eight devices with two access pairs.
+The area of bitcell_8t is signoff's stretch row cell_area, 12.45965 um2, in
+the run above.
 
 The fault low_vdd_cim (the record's ratio lowered to 0.60) was caught by
 hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
@@ -220,7 +264,7 @@ hold_snm_vs_6t in the same run, at -100.05 mV at fs_hot.
 
 The read port was run on the schematic by ``python -m temsa.readruns --kit
 sky130`` (through ``make doc``, output in ``doc/readport_sky130.txt``) on the
-tree of the commit that brought in the resized record. Eight bitcell_8t
+tree of the commit that brought in the revised sharing bench. Eight bitcell_8t
 storing 1 discharge RBL and eight replica_8t discharge TBL, each line loaded
 by 40 fF and precharged by a kit pfet released before RWL rises in 20 ps. A
 third line carries eight replicas whose M7 gate is tied to VDDC. The detector
@@ -242,9 +286,11 @@ fs_hot   565       78.2    -0.010   +3.58     0.932     61
 The matched replica tracks the array cell within 0.08 step at every corner,
 against the budget of 0.1 step. A replica with a tied gate leads the array
 cell by 3.4 to 12.5 steps, because its M7 keeps its full gate drive while the
-array cell's Q dips, which is finding R11 of the design review. The dip of Q
-misses its budget at tt, ss_cold and sf_cold, by up to 32 mV at tt, and is
-listed in ``signoff/pending``.
+array cell's Q dips, which is finding R11 of the design review. On the
+schematic the dip of Q misses its budget at tt, ss_cold and sf_cold, by up to
+32 mV at tt, which the engine's budget records in ``signoff/pending``
+(temsa:sizing:refine). On the extracted cells the row dip_of_q is met
+(section 6).
 
 The read-port mismatch was taken from 1,000 read stacks at ss_cold on the
 kit's mismatch sections (RBL and RWL at vdd, M7's gate at VDD_cim, seeds 130
@@ -266,20 +312,77 @@ sigma of M7 and M8 from the kit's mismatch parameter, each times the current's
 sensitivity to its gate in a DC run without mismatch. The samples lie 15 %
 over it, inside the 20 % that the check allows.
 
+The narrow read pull-down fault draws M7 of bitcell_8t at the kit's minimum
+width (0.42 um) and leaves replica_8t at 0.84 um, so the window is set as
+before and only the array cells' current falls. By hand the step falls with
+the width, to half, or with the DC current of a stack with the minimum M7
+over that of the drawn stack (0.54 to 0.59, because M8 in series takes part
+of the drive). The whole-cell bench was then run at every corner with the
+narrowed array cells, in the same run of readruns.
+
+======== ======= ============= ============= ============
+corner   step mV half width mV DC share mV   fault run mV
+======== ======= ============= ============= ============
+tt       102.8   51.4          57.2          81.4
+ss_cold  80.5    40.2          43.5          72.3
+ff_hot   118.1   59.1          69.2          93.3
+sf_cold  78.8    39.4          45.4          89.7
+fs_hot   78.2    39.1          42.4          55.3
+======== ======= ============= ============= ============
+
+The step does not fall below 40 mV at any corner. The least is 55.3 mV at
+fs_hot. A minimum-width M7 has half the gate area, so Q dips less when RWL
+rises and the narrowed cell keeps more of its drive than the DC share says.
+At sf_cold, where the dip is deepest, its step exceeds that of the drawn
+cell. The fault as planned would therefore not fail rbl_step at the present
+sizing. Its [[fault]] entry comes with the column, and the finding is kept
+under R5 in the review table.
+
+The held comparator inputs of finding R12 were run on a design bench in the
+same run. RBL carries count 8 (eight bitcell_8t storing 1) and REFBL the
+k = 7 reference (fifteen replica_8t on twice the load), beside the timing
+line. Each line joins its held node through a CMOS switch (nfet and pfet of
+1.0/0.15 um), and each held node carries 20 fF, which stand in for the held
+capacitor and the comparator's input and are counted in the line's load. The
+switches start to open one loop delay after the trip of the whole-cell run
+at the same corner and are off 20 ps later, when RWL falls. The held nodes
+are read then and 100 ps later, where the comparator would be clocked.
+
+======== ========== ============ ============ ==============
+corner   held RBL V held REFBL V RBL drift uV REFBL drift uV
+======== ========== ============ ============ ==============
+tt       1.289      1.359        -12.6        -12.4
+ss_cold  1.276      1.310        -11.8        -11.5
+ff_hot   1.289      1.397        -11.3        -16.7
+sf_cold  1.287      1.320        -8.1         -7.8
+fs_hot   1.183      1.232        -24.7        -27.1
+======== ========== ============ ============ ==============
+
+Both held inputs stay within 27 uV of their value from the opening of the
+switches to the clock at every corner, against the 1 mV of the review. The
+drifts were read from the waves and again by ngspice meas in the same run,
+and the two readings agree within 5 uV. The held levels themselves lie some
+0.3 to 0.5 V above the lines at the start of the opening, because a switch
+of this size cannot follow a line that falls at about 3 V/ns near 1 V, where
+both of its devices have little overdrive. The switches and the held
+capacitor are sized with the comparator.
+
 8. Bench time
 =============
 
 Each bench runs once per corner and loads the models once. The times below
-are wall-clock seconds of the extracted decks of the sign-off run on the
-former drawing, each run again alone three times, one ngspice process with
-one thread per run, and the median taken. The machine was otherwise idle.
+are wall-clock seconds of the extracted decks of the sign-off run of section
+6, each run again alone three times, one ngspice process with one thread per
+run, and the median taken. The machine carried a load of about one other
+process. The sharing bench now holds 34 extracted cells and a 4 ns transient
+at 2 ps, where it held sixteen cells at 10 ps before.
 
 ======== ======= =======
 corner   short   sharing
 ======== ======= =======
-tt       0.79    1.03
-ss_cold  0.76    1.20
-ff_hot   0.71    1.14
-sf_cold  0.71    0.93
-fs_hot   0.67    1.05
+tt       0.81    3.97
+ss_cold  0.74    3.74
+ff_hot   0.69    4.39
+sf_cold  0.59    4.40
+fs_hot   0.58    4.57
 ======== ======= =======

@@ -127,7 +127,7 @@ its findings came from a simulation.
        ``signoff run``, which CI runs; the whole-cell design run of
        ``python -m temsa.readruns`` adds a line of replicas with M7's gate
        tied to VDDC, which leads by 3.4 to 12.5 steps
-     - met, -0.056 step at sf_cold on the extracted cells
+     - met, -0.053 step at sf_cold on the extracted cells
    * - R12
      - high
      - two equal isolation switches open at the detector's trip, the
@@ -138,8 +138,10 @@ its findings came from a simulation.
        20 fF held per side standing in for the comparator): the held inputs
        move by 8 to 27 uV from the switches' opening to a clock 100 ps
        later, at every corner, against 1 mV
-     - design run done; the switches, the comparator and the whole loop
-       come with the strongarm and cim_column issues
+     - design run done; the switches of the run lag lines that fall at
+       about 3 V/ns by 0.3 to 0.5 V at the opening, so the switches, the
+       comparator and the whole loop come with the strongarm and cim_column
+       issues
    * - R13
      - high
      - M7 and M8 sized against the read-port mismatch first; the tracking
@@ -148,7 +150,7 @@ its findings came from a simulation.
        in the design run, 1.208 % of the mean current (0.124 step at
        k = 7), checked against a hand sigma of 1.052 %; row dip_of_q of the
        sharing bench on the extracted cells
-     - mismatch met; dip_of_q met on the extracted cells (41.1 mV clear at
+     - mismatch met; dip_of_q met on the extracted cells (44.3 mV clear at
        tt) while the schematic misses by 31.9 mV; the plan's M8 wider than
        the minimum is not taken, as the budget is met without it
    * - R14
@@ -191,8 +193,8 @@ one finding of its own (B1). The table says how the plan now handles each.
        40 fF, within 4 mV, read at the opening of the switches before the
        wordlines fall) on the extracted cells; the pattern bench must also
        evaluate counts k and k + 1 with every zero row active
-     - charge sharing fixed; the row is listed in ``signoff/pending`` with
-       its figure on the layout; pattern bench open
+     - met, -1.17 mV at ff_hot, with RBL on met3 over a VSS shield (46 aF
+       from RWL to RBL on met2 gave -25.0 mV); pattern bench open
    * - 2
      - medium
      - Comparator kickback moved RBL twice as far as REFBL. The isolation
@@ -228,5 +230,5 @@ one finding of its own (B1). The table says how the plan now handles each.
        R13).
      - sharing bench on the extracted cells (zero_row_sharing and
        tracking_error); access-time check of ``tests/test_checks.py``
-     - tracking met; the access time misses its hand check (502 ps against
-       185 ps) and is listed in ``signoff/pending``
+     - zero-row drift and tracking met; the access time misses its hand
+       check (502 ps against 185 ps) and is listed in ``signoff/pending``

@@ -158,7 +158,7 @@ against the dip floor.
 The engine scores the dip on the schematic, whose devices carry no drain
 areas. On the extracted cells of the sign-off run the storage node also
 carries the junctions of M3, M4 and M6 and its wiring, and the least level of
-Q clears its bound at every corner (41.1 mV at tt), so the project row
+Q clears its bound at every corner (44.3 mV at tt), so the project row
 dip_of_q is met there while the engine's budget is not.
 
 The two misses pull against each other. With the swing at its floor of
