@@ -3,7 +3,6 @@
 # sharing_post.py   zero-row drift, tracking and dip of Q from the sharing bench
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,12 +10,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from temsa.kits import KitError                          # noqa: E402
-from temsa.measure import MeasureError, crossing         # noqa: E402
+from temsa.measure import crossing                       # noqa: E402
+from temsa.post import report                            # noqa: E402
 from temsa.readport import ReadPortError, line_figures   # noqa: E402
 from temsa.record import RecordError, load_kit           # noqa: E402
-from temsa.snm import SnmError, butterfly_snm            # noqa: E402
-from temsa.spicedata import SpiceDataError, read_wrdata  # noqa: E402
+from temsa.snm import butterfly_snm                      # noqa: E402
+from temsa.spicedata import read_wrdata                  # noqa: E402
 
 BUTTERFLY = "sharing_butterfly.txt"
 LINES = "sharing_lines.txt"
@@ -61,24 +60,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the sharing bench")
     parser.add_argument("--kit", required=True)
     arguments = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    try:
+
+    def run_figures(folder, vdd):
         record = load_kit(arguments.kit)
         if record.detector_swing is None:
             raise RecordError(f"{record.path}: no detector_swing, the read port is not sized")
-        values = figures(folder, float(vdd), record.vdd_cim_ratio, record.detector_swing,
-                         record.kit.loop_delay)
-    except (KitError, RecordError, SpiceDataError, SnmError, ReadPortError, MeasureError,
-            ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return figures(folder, vdd, record.vdd_cim_ratio, record.detector_swing,
+                       record.kit.loop_delay)
+
+    return report(run_figures, digits=4)
 
 
 if __name__ == "__main__":

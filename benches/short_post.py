@@ -2,12 +2,12 @@
 # ----------------------------------------------------------------------------
 # short_post.py   SNM and write margin from the short bench curves
 # ----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from temsa.post import report                    # noqa: E402
 from temsa.snm import butterfly_snm              # noqa: E402
 from temsa.spicedata import read_wrdata          # noqa: E402
 from temsa.write_margin import least_write_margin, write_margin  # noqa: E402
@@ -39,19 +39,7 @@ def figures(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder, float(vdd))
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return report(figures, digits=2)
 
 
 if __name__ == "__main__":
