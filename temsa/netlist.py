@@ -42,8 +42,7 @@ def render(record, cell):
 def render_bench(record, bench):
     template = _environment().get_template(f"{bench}.sp.j2")
     return template.render(ratio=f"{record.vdd_cim_ratio:.4g}", record_name=f"sizing/{record.path.name}",
-                           pfet=record.kit.pfet, min_length=_number(record.kit.min_length),
-                           lines=("rbl0", "rbl", "tbl"))
+                           pfet=record.kit.pfet, min_length=_number(record.kit.min_length))
 
 
 def _write(texts):
