@@ -173,7 +173,7 @@ def check_leakage(record, process, temp, figures, folder, tolerance=LEAKAGE_TOLE
         counts.append(len(crossing))
 
     deck, names = _leakage_deck(record, process, temp, jobs)
-    values = run(deck, folder, expected=names)
+    values = run(deck, folder, record.kit, expected=names)
     currents = [values[name] for name in names]
     totals = [sum(currents[:counts[0]]), sum(currents[counts[0]:])]
     reference = supply * sum(totals) / len(totals)
@@ -235,7 +235,7 @@ def check_write_margin(record, process, temp, figures, folder, step=WRITE_STEP):
     lines += [".control", *WRDATA_SETUP,
               f"tran {WRITE_MAX_STEP:g} {WRITE_STOP:g} 0 {WRITE_MAX_STEP:g}",
               f"wrdata ladder.txt {' '.join(vectors)}", ".endc", ".end"]
-    run("\n".join(lines) + "\n", folder)
+    run("\n".join(lines) + "\n", folder, record.kit)
 
     data = read_wrdata(Path(folder) / "ladder.txt", vectors)
     bounds = []
@@ -288,7 +288,7 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
 
     def fet(name, drain, gate, source, bulk):
         model, device = devices[name]
-        return f"X{name}_{drain} {drain} {gate} {source} {bulk} {model} W={device.w:.4g} L={device.l:.4g}"
+        return f"X{name}_{drain} {drain} {gate} {source} {bulk} {model} {record.kit.geometry(f'{device.w:.4g}', f'{device.l:.4g}')}"
 
     lines = [f"Seevinck hold SNM of {figures.cell} at {supply:g} V",
              model_header(record.kit.name, process, temp),
@@ -305,7 +305,7 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
               ".control", *WRDATA_SETUP,
               f"dc vsweep 0 1 {SEEVINCK_STEP}",
               "wrdata seevinck.txt v(q1) v(q0)", ".endc", ".end"]
-    run("\n".join(lines) + "\n", folder)
+    run("\n".join(lines) + "\n", folder, record.kit)
 
     data = read_wrdata(Path(folder) / "seevinck.txt", ["v-sweep", "v(q1)", "v(q0)"])
     noise = data["v-sweep"] * half

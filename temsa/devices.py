@@ -223,7 +223,7 @@ def sweep_deck(kit_name, corner, geometries, extra="", commands=""):
             source = f"v{bias}{index}"
             lines.append(f"{source:7} d{bias}{index} d{bias}{side} 0")
             lines.append(f"x{bias}{index:<6} d{bias}{index} g{side} 0 0 {model} "
-                         f"W={geometry.w:g} L={geometry.l:g}")
+                         f"{kit.geometry(f'{geometry.w:g}', f'{geometry.l:g}')}")
             vectors.append(f"i({source})")
     if extra:
         lines += ["", extra.rstrip()]
@@ -269,7 +269,7 @@ def extract(kit_name, corner, geometries, folder, extra="", commands="", expecte
     geometries = tuple(dict.fromkeys(geometries))
     deck = sweep_deck(kit_name, corner, geometries, extra, commands)
     folder = Path(folder)
-    figures = run(deck, folder, expected=("sweep_done",) + tuple(expected))
+    figures = run(deck, folder, kit_name, expected=("sweep_done",) + tuple(expected))
     if not (folder / SWEEP_FILE).is_file():
         raise SpiceError(f"ngspice run in {folder} wrote no {SWEEP_FILE}")
     return read_sweep(folder / SWEEP_FILE, geometries, corner.vdd), figures

@@ -332,8 +332,8 @@ def stack_probe(record, vcim, vdd):
         f"vrbl    srbl 0 {vdd:.6g}",
         f"vrwl    srwl 0 {vdd:.6g}",
         f"vrq     srq  0 {vcim:.6g}",
-        f"xm7     srbl srq stail 0 {kit.nfet} W={seven.w:g} L={seven.l:g}",
-        f"xm8     stail srwl 0 0 {kit.nfet} W={eight.w:g} L={eight.l:g}",
+        f"xm7     srbl srq stail 0 {kit.nfet} {kit.geometry(f'{seven.w:g}', f'{seven.l:g}')}",
+        f"xm8     stail srwl 0 0 {kit.nfet} {kit.geometry(f'{eight.w:g}', f'{eight.l:g}')}",
     ])
     commands = "\n".join([
         "op",
@@ -501,18 +501,23 @@ def snm_deck(record, betas, corner):
              f"vdd   vdd   0 {vdd:g}",
              "vsw   sweep 0 dc 0"]
     names = []
+
+    def size(name, width=None):
+        device = devices[name]
+        return kit.geometry(f"{device.w:g}" if width is None else f"{width:.4g}", f"{device.l:g}")
+
     for index, beta in enumerate(betas):
         width = beta * devices["M5"].w * devices["M1"].l / devices["M5"].l
         lines += [
             "",
             f"* ---- Core at beta {beta:g} ----",
             f".subckt core{index} WBL WBLB WWL VDDC VSS",
-            f"xm1 QB Q  VSS  VSS  {kit.nfet} W={width:.4g} L={devices['M1'].l:g}",
-            f"xm2 QB Q  VDDC VDDC {kit.pfet} W={devices['M2'].w:g} L={devices['M2'].l:g}",
-            f"xm3 Q  QB VSS  VSS  {kit.nfet} W={width:.4g} L={devices['M3'].l:g}",
-            f"xm4 Q  QB VDDC VDDC {kit.pfet} W={devices['M4'].w:g} L={devices['M4'].l:g}",
-            f"xm5 WBLB WWL QB VSS {kit.nfet} W={devices['M5'].w:g} L={devices['M5'].l:g}",
-            f"xm6 WBL  WWL Q  VSS {kit.nfet} W={devices['M6'].w:g} L={devices['M6'].l:g}",
+            f"xm1 QB Q  VSS  VSS  {kit.nfet} {size('M1', width)}",
+            f"xm2 QB Q  VDDC VDDC {kit.pfet} {size('M2')}",
+            f"xm3 Q  QB VSS  VSS  {kit.nfet} {size('M3', width)}",
+            f"xm4 Q  QB VDDC VDDC {kit.pfet} {size('M4')}",
+            f"xm5 WBLB WWL QB VSS {kit.nfet} {size('M5')}",
+            f"xm6 WBL  WWL Q  VSS {kit.nfet} {size('M6')}",
             f".ends core{index}",
             f"xq{index} vdd vdd vdd vdd 0 core{index}",
             f"xb{index} vdd vdd vdd vdd 0 core{index}",
@@ -554,7 +559,7 @@ def simulate_read_snm(kit_name, betas=None, folder=None):
     corner = find_corner(load_corners(kit_name), NOMINAL)
     folder = Path(folder) if folder else DEFAULT_FOLDER / kit_name / "snm"
     deck, _ = snm_deck(record, betas, corner)
-    run(deck, folder, expected=("snm_done",))
+    run(deck, folder, record.kit, expected=("snm_done",))
     return read_snm_curves(folder / "snm.txt", betas)
 
 

@@ -73,8 +73,8 @@ def bench_lines(kit, timing, cells_text):
     for net, load in loads.items():
         lines.append(f"c{net} {net} 0 {load:g}")
         copies = 2 if net == "refbl" else 1
-        lines += [f"xp{net}{index} {net} pre vdd vdd {kit.pfet} W={readport.PRECHARGE_WIDTH:g} "
-                  f"L={kit.min_length:g}" for index in range(copies)]
+        lines += [f"xp{net}{index} {net} pre vdd vdd {kit.pfet} "
+                  f"{kit.geometry(f'{readport.PRECHARGE_WIDTH:g}', f'{kit.min_length:g}')}" for index in range(copies)]
     lines += [f"xa{row} vdd vdd rbl 0 rwl vcim 0 bitcell_8t" for row in range(readport.CELLS_PER_LINE)]
     lines += [f"xt{row} vdd vdd tbl 0 rwl vcim 0 replica_8t" for row in range(readport.CELLS_PER_LINE)]
     lines += [f"xf{row} vdd vdd refbl 0 rwl vcim 0 replica_8t" for row in range(REFERENCE_CELLS)]
@@ -82,8 +82,8 @@ def bench_lines(kit, timing, cells_text):
                                    for row in range(readport.CELLS_PER_LINE)))
     lines += ["", "* ---- Switches and held nodes ----"]
     for side, line in zip(SIDES, ("rbl", "refbl")):
-        lines += [f"xn{side} {line} sw {side} 0 {kit.nfet} W={SWITCH[0]:g} L={SWITCH[1]:g}",
-                  f"xp{side} {line} swb {side} vdd {kit.pfet} W={SWITCH[0]:g} L={SWITCH[1]:g}",
+        lines += [f"xn{side} {line} sw {side} 0 {kit.nfet} {kit.geometry(f'{SWITCH[0]:g}', f'{SWITCH[1]:g}')}",
+                  f"xp{side} {line} swb {side} vdd {kit.pfet} {kit.geometry(f'{SWITCH[0]:g}', f'{SWITCH[1]:g}')}",
                   f"c{side} {side} 0 {HELD_LOAD:g}"]
     return lines
 
@@ -163,7 +163,8 @@ def held_run(record, corner, candidate, window, folder):
     folder = Path(folder)
     (folder / WAVES_FILE).unlink(missing_ok=True)
     names = [f"{side}_{kind}" for side in SIDES for kind in ("drift", "off")] + ["t_trip"]
-    values = run(deck(record, corner, candidate, timing, swing), folder, expected=names)
+    values = run(deck(record, corner, candidate, timing, swing), folder, record.kit,
+                 expected=names)
     try:
         data = read_wrdata(folder / WAVES_FILE, list(WAVES))
     except SpiceDataError as error:

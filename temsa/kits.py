@@ -21,6 +21,22 @@ class Kit:
     mismatch_section: str       # library section of a process with mismatch on
     step_target: float          # V, least read-bitline step with overshoot
     loop_delay: float           # s, detector trip to the opening of the switches
+    section: str = "{process}"  # library section of a process corner
+    size_unit: str = ""         # suffix of a size in um where the models take metres
+    spiceinit: str = ""         # the kit's ngspice start-up file, copied into each run folder
+    environment: tuple = ()     # (name, value) pairs that the start-up file reads
+
+    def size(self, text):
+        """A width or length in um, a number or a {parameter}, as the models take it."""
+        if not self.size_unit:
+            return text
+        if text.startswith("{") and text.endswith("}"):
+            return f"{{({text[1:-1]})*1e-6}}"
+        return f"{text}{self.size_unit}"
+
+    def geometry(self, width, length):
+        """'W=... L=...' of a device instance, each a formatted number or a {parameter}."""
+        return f"W={self.size(width)} L={self.size(length)}"
 
 
 KITS = {
@@ -39,6 +55,26 @@ KITS = {
         # is simulated. One value at every corner errs on the safe side at
         # both ends of the step band.
         loop_delay=100e-12,
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        nfet="sg13_lv_nmos",
+        pfet="sg13_lv_pmos",
+        min_width=0.15,
+        min_length=0.13,
+        vdd=1.20,
+        model_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        corners=("tt", "ss", "ff", "sf", "fs"),
+        section="mos_{process}",
+        mismatch_section="mos_{process}_mismatch",
+        step_target=0.050,
+        # The same estimate as on SKY130 until the column's loop is simulated.
+        loop_delay=100e-12,
+        size_unit="u",
+        # The kit's start-up file loads the PSP models as OSDI, by paths
+        # under $PDK_ROOT/$PDK.
+        spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        environment=(("PDK", "ihp-sg13g2"),),
     ),
 }
 

@@ -297,7 +297,7 @@ def hold_snm_scan(record, process, temp, cells, supplies, folder):
         raise MeasureError(f"supplies repeat: {', '.join(labels)}")
 
     folder = Path(folder)
-    run(_scan_deck(record, process, temp, cells, labels), folder)
+    run(_scan_deck(record, process, temp, cells, labels), folder, record.kit)
 
     results = {}
     for supply, label in zip(supplies, labels):
@@ -367,7 +367,7 @@ def point_deck(prefix, cell, supply, load, kit):
     drive[word] = (f"v{{name}} {{net}} 0 pwl(0 0 {WORDLINE_DELAY:g} 0 "
                    f"{WORDLINE_DELAY + WORDLINE_RISE:g} {vdd})")
     precharge = (f"x{{name}}_pc {{net}} {name}_pc {name}_vddc {name}_vddc {kit.pfet} "
-                 f"W={PRECHARGE_WIDTH:g} L={kit.min_length:g}")
+                 f"{kit.geometry(f'{PRECHARGE_WIDTH:g}', f'{kit.min_length:g}')}")
     loaded = ("WBL", "WBLB") if cell == "bitcell_6t" else ("RBL",)
     for port in loaded:
         drive[port] = f"c{{name}} {{net}} 0 {load:g}f\n{precharge}"
@@ -522,6 +522,6 @@ def measure_cells(record, process, temp, points, folder, bitline_ff=BITLINE_FF):
     folder = Path(folder)
     deck, pieces = cells_deck(record, process, temp, points, bitline_ff)
     expected = [name for piece in pieces for name in piece["figures"]]
-    figures = run(deck, folder, expected=expected)
+    figures = run(deck, folder, record.kit, expected=expected)
     return {point: point_figures(folder, *point, piece, figures, bitline_ff)
             for point, piece in zip(points, pieces)}

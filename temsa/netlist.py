@@ -32,7 +32,8 @@ def render(record, cell):
     if missing:
         raise RecordError(f"{record.path}: {cell} needs [device.{missing[0]}]")
     devices = {
-        name: {"model": record.model(name), "w": _number(device.w), "l": _number(device.l)}
+        name: {"model": record.model(name), "w": record.kit.size(_number(device.w)),
+               "l": record.kit.size(_number(device.l))}
         for name, device in record.devices.items()
     }
     template = _environment().get_template(f"{cell}.spice.j2")
@@ -42,7 +43,8 @@ def render(record, cell):
 def render_bench(record, bench):
     template = _environment().get_template(f"{bench}.sp.j2")
     return template.render(ratio=f"{record.vdd_cim_ratio:.4g}", record_name=f"sizing/{record.path.name}",
-                           pfet=record.kit.pfet, min_length=_number(record.kit.min_length))
+                           pfet=record.kit.pfet, min_length=record.kit.size(_number(record.kit.min_length)),
+                           precharge_width=record.kit.size("1"))
 
 
 def _write(texts):

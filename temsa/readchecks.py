@@ -69,13 +69,13 @@ def stack_sensitivity(record, corner, candidate, folder):
                   f"vq_{name} q_{name} 0 {gate7:.6g}",
                   f"vw_{name} w_{name} 0 {gate8:.6g}",
                   f"xm7_{name} d_{name} q_{name} t_{name} 0 {kit.nfet} "
-                  f"W={candidate.w7:g} L={candidate.l7:g}",
-                  f"xm8_{name} t_{name} w_{name} 0 0 {kit.nfet} W={candidate.w8:g} L={candidate.l8:g}"]
+                  f"{kit.geometry(f'{candidate.w7:g}', f'{candidate.l7:g}')}",
+                  f"xm8_{name} t_{name} w_{name} 0 0 {kit.nfet} {kit.geometry(f'{candidate.w8:g}', f'{candidate.l8:g}')}"]
     lines += [".control", "op"]
     for name in cases:
         lines += [f"let i_{name} = -i(vd_{name})", f'echo "@i_{name} = $&i_{name}"']
     lines += [".endc", ".end"]
-    figures = run("\n".join(lines) + "\n", folder, expected=[f"i_{name}" for name in cases])
+    figures = run("\n".join(lines) + "\n", folder, record.kit, expected=[f"i_{name}" for name in cases])
     base = figures["i_base"]
     return Sensitivity(base, (figures["i_gate7"] - base) / NUDGE,
                        (figures["i_gate8"] - base) / NUDGE)
@@ -121,7 +121,7 @@ def check_lines(record, corner, candidate, swing, figures, folder):
         raise CheckError(f"{corner.name}: the engine's run does not trip at swing {swing:g}")
     loop = record.kit.loop_delay
     control = "\n".join([*readport.bench_analysis()[:1], *measure_lines(swing, corner.vdd, loop)])
-    values = run(corner_deck(record, corner, candidate, control), Path(folder),
+    values = run(corner_deck(record, corner, candidate, control), Path(folder), record.kit,
                  expected=("step_again", "tracking_again", "q_least_again"))
     return (compare(f"tracking error at {corner.name}", trip.tracking, values["tracking_again"],
                     TRACKING_TOLERANCE, "step", absolute=True),

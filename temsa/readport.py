@@ -71,8 +71,8 @@ def bench_lines(kit, tied=False):
     if tied:
         lines_used.append((TIED, "g", "replica_tied"))
     for net, letter, cell in lines_used:
-        lines += [f"xrpp{letter} {net} rp_pre vdd vdd {kit.pfet} W={PRECHARGE_WIDTH:g} "
-                  f"L={kit.min_length:g}",
+        lines += [f"xrpp{letter} {net} rp_pre vdd vdd {kit.pfet} "
+                  f"{kit.geometry(f'{PRECHARGE_WIDTH:g}', f'{kit.min_length:g}')}",
                   f"crp{letter} {net} 0 {LINE_LOAD:g}"]
         lines += [f"xrp{letter}{row} vdd vdd {net} 0 {WORDLINE} vcim 0 {cell}"
                   for row in range(CELLS_PER_LINE)]
@@ -94,8 +94,8 @@ def mismatch_lines(kit, samples=MISMATCH_SAMPLES):
              "vms_rwl ms_rwl 0 {vdd}"]
     for index in range(samples):
         lines += [f"v{MISMATCH_PREFIX}{index} ms_d{index} 0 {{vdd}}",
-                  f"xms7_{index} ms_d{index} ms_q ms_t{index} 0 {kit.nfet} W={{w7}} L={{l7}}",
-                  f"xms8_{index} ms_t{index} ms_rwl 0 0 {kit.nfet} W={{w8}} L={{l8}}"]
+                  f"xms7_{index} ms_d{index} ms_q ms_t{index} 0 {kit.nfet} {kit.geometry('{w7}', '{l7}')}",
+                  f"xms8_{index} ms_t{index} ms_rwl 0 0 {kit.nfet} {kit.geometry('{w8}', '{l8}')}"]
     return lines
 
 

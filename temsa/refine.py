@@ -4,7 +4,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -29,7 +28,7 @@ from temsa.netlist import _environment
 from temsa.readport import ReadPortError
 from temsa.record import ROOT, RecordError, load, load_kit
 from temsa.snm import SnmError, butterfly_snm
-from temsa.spice import FIGURE, SPICEINIT, SpiceError, model_header, run
+from temsa.spice import FIGURE, SpiceError, model_header, prepare, run
 from temsa.spicedata import WRDATA_SETUP, SpiceDataError, read_wrdata
 from temsa.write_margin import WriteMarginError, least_write_margin, write_margin
 
@@ -196,14 +195,15 @@ def subcircuits(record, tied=False, narrow=False):
     With narrow, the array cell's M7 is drawn at the kit's minimum width and
     the replica keeps its own (the narrow read pull-down fault).
     """
+    kit = record.kit
     sizes = {}
     for device in CELL:
         number = MIRROR.get(device, device)[1:]
-        sizes[device] = {"model": record.model(device), "w": f"{{w{number}}}",
-                         "l": f"{{l{number}}}"}
+        sizes[device] = {"model": record.model(device), "w": kit.size(f"{{w{number}}}"),
+                         "l": kit.size(f"{{l{number}}}")}
     array = dict(sizes)
     if narrow:
-        array["M7"] = dict(sizes["M7"], w=f"{record.kit.min_width:g}")
+        array["M7"] = dict(sizes["M7"], w=kit.size(f"{kit.min_width:g}"))
     environment = _environment()
     texts = [environment.get_template(f"{cell}.spice.j2").render(
         m=devices, record_name="the refine engine")
@@ -255,16 +255,16 @@ def corner_deck(record, corner, candidate, control="", tied=False, narrow=False)
               "* ---- Read stack at VDD_cim and M7 threshold probe ----",
               "vrbl   srbl   0 {vdd}",
               "vrq    srq    0 {vcim}",
-              f"xm7    srbl srq stail 0 {kit.nfet} W={{w7}} L={{l7}}",
-              f"xm8    stail vdd 0 0 {kit.nfet} W={{w8}} L={{l8}}",
+              f"xm7    srbl srq stail 0 {kit.nfet} {kit.geometry('{w7}', '{l7}')}",
+              f"xm8    stail vdd 0 0 {kit.nfet} {kit.geometry('{w8}', '{l8}')}",
               "vprobe sprobe 0 {vdd}",
               "egate  sgate  0 sweep 0 {vdd}",
-              f"xm7p   sprobe sgate 0 0 {kit.nfet} W={{w7}} L={{l7}}",
+              f"xm7p   sprobe sgate 0 0 {kit.nfet} {kit.geometry('{w7}', '{l7}')}",
               "",
               "* ---- Read stack with M7 at the minimum width ----",
               "vnarrow snarrow 0 {vdd}",
-              f"xm7n   snarrow srq ntail 0 {kit.nfet} W={kit.min_width:g} L={{l7}}",
-              f"xm8n   ntail vdd 0 0 {kit.nfet} W={{w8}} L={{l8}}",
+              f"xm7n   snarrow srq ntail 0 {kit.nfet} {kit.geometry(f'{kit.min_width:g}', '{l7}')}",
+              f"xm8n   ntail vdd 0 0 {kit.nfet} {kit.geometry('{w8}', '{l8}')}",
               "",
               *readport.bench_lines(kit, tied)]
     if control:
@@ -407,14 +407,13 @@ class CornerProcess:
 
     def start(self):
         self.stop()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        base = prepare(self.folder, self.record.kit)
         (self.folder / "deck.sp").write_text(self.deck(from_record(self.record)))
         # ngspice echoes each command through its line editor. Without a
         # terminal width that editor scrolls a line longer than 80 columns
         # and echoes only its tail, so the width is set here, whatever the
         # caller's TERM and COLUMNS.
-        environment = dict(os.environ, OMP_NUM_THREADS="1", TERM="dumb", COLUMNS="4096")
+        environment = dict(base, TERM="dumb", COLUMNS="4096")
         self.log = open(self.folder / "session.log", "a")
         self.process = subprocess.Popen([self.executable, "-p", "deck.sp"], cwd=self.folder,
                                         env=environment, stdin=subprocess.PIPE,
@@ -996,7 +995,8 @@ def tracking_run(record, candidate, corners, folder, narrow=False):
         for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
             (place / name).unlink(missing_ok=True)
         control = "\n".join(analyses(tied=True))
-        run(corner_deck(record, corner, candidate, control, tied=True, narrow=narrow), place)
+        run(corner_deck(record, corner, candidate, control, tied=True, narrow=narrow), place,
+            record.kit)
         results[corner.name] = corner_figures(place, corner, candidate,
                                               record.kit.loop_delay, tied=True)
     return results
@@ -1124,7 +1124,7 @@ def fresh_corner(record, corner, candidate, folder):
     for name in (BUTTERFLY_FILE, RAMP_FILE, readport.BENCH_FILE):
         (folder / name).unlink(missing_ok=True)
     control = "\n".join(analyses())
-    run(corner_deck(record, corner, candidate, control), folder)
+    run(corner_deck(record, corner, candidate, control), folder, record.kit)
     return corner_figures(folder, corner, candidate, record.kit.loop_delay)
 
 
@@ -1138,7 +1138,8 @@ def fresh_spread(record, corner, candidate, folder, seed=SEED,
                              *readport.mismatch_analysis(count)])
         deck = mismatch_deck(record, corner, candidate, count)
         deck = deck.replace("\n.end\n", f"\n.control\n{control}\n.endc\n.end\n")
-        currents += readport.figures_from(run(deck, Path(folder) / f"part{index}"), count)
+        currents += readport.figures_from(run(deck, Path(folder) / f"part{index}", record.kit),
+                                          count)
     return readport.stack_spread(currents)
 
 

@@ -36,12 +36,27 @@ def model_header(kit_name, process, temp, mismatch=False):
     library = kit.model_library.replace("$PDK_ROOT", pdk_root())
     if not Path(library).is_file():
         raise SpiceError(f"model library {library} not found")
-    section = kit.mismatch_section.format(process=process) if mismatch else process
+    section = (kit.mismatch_section if mismatch else kit.section).format(process=process)
     return f".lib {library} {section}\n.temp {float(temp):g}\n"
 
 
-def run(deck, folder, expected=(), may_miss=()):
-    """Runs one deck with ngspice in folder and returns its @figures.
+def prepare(folder, kit):
+    """Start-up file of kit in folder, and the environment of an ngspice run there."""
+    kit = get_kit(kit) if isinstance(kit, str) else kit
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = SPICEINIT
+    if kit.spiceinit:
+        path = Path(kit.spiceinit.replace("$PDK_ROOT", pdk_root()))
+        if not path.is_file():
+            raise SpiceError(f"ngspice start-up file {path} of {kit.name} not found")
+        text = path.read_text() + "\n" + SPICEINIT
+    (folder / ".spiceinit").write_text(text)
+    return dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=pdk_root(), **dict(kit.environment))
+
+
+def run(deck, folder, kit, expected=(), may_miss=()):
+    """Runs one deck of kit with ngspice in folder and returns its @figures.
 
     Every name in expected must be printed unless it is in may_miss. Any
     error line, a failed measurement, an unparsed @ line or a non-zero exit
@@ -51,11 +66,8 @@ def run(deck, folder, expected=(), may_miss=()):
     if executable is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = prepare(folder, kit)
     (folder / "deck.sp").write_text(deck)
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr

@@ -29,7 +29,7 @@ def build_kit(kit_name, out=None, record=None):
     drawings, load = _generators(kit_name)
     loaded = load(record, kit_name)
     canvases = {name: draw(loaded) for name, draw in drawings.items()}
-    folder = Path(out) if out else OUT
+    folder = Path(out) if out else OUT / kit_name
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name, canvas in canvases.items():

@@ -5,14 +5,14 @@ import argparse
 import sys
 
 from temsa.kits import KitError
-from temsa.layout import OUT, build_kit
+from temsa.layout import build_kit
 from temsa.record import RecordError
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m temsa.layout", description="Write the GDS of every cell of a kit.")
     parser.add_argument("--kit", required=True, help="process kit, such as sky130")
-    parser.add_argument("--out", default=str(OUT), help="folder for the GDS files")
+    parser.add_argument("--out", help="folder for the GDS files, default build/gds/KIT")
     parser.add_argument("--record", help="sizing record in place of the kit's own")
     arguments = parser.parse_args(argv)
     try:

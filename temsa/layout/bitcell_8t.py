@@ -424,7 +424,7 @@ def build(out=None, record=None, replica=False):
     is touched, so a bad record writes nothing.
     """
     canvas = draw(load(record), replica=replica)
-    folder = Path(out) if out else records.ROOT / "build" / "gds"
+    folder = Path(out) if out else records.ROOT / "build" / "gds" / "sky130"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{canvas.cell.name}.gds"
     canvas.write(path)

@@ -23,7 +23,7 @@ The project needs the tools below on PATH. They are not installed by pip.
 | magic, netgen | extraction and LVS, called by signoff |
 | klayout | DRC, called by signoff |
 
-The process kits are read from `$PDK_ROOT` (sky130A). Only `signoff run` ending in the line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which is not a sign-off.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). SG13G2 runs copy the kit's ngspice start-up file into each run folder and set PDK=ihp-sg13g2 themselves. Only `signoff run` ending in the line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which is not a sign-off.
 
 ## 2. Set-up
 
@@ -37,7 +37,7 @@ To run the tests on a fresh machine:
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -q -rx
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts and runs `signoff run signoff/cim_column_sky130.toml`.
+CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts and runs `signoff run` on signoff/cim_column_sky130.toml and signoff/cim_column_sg13g2.toml.
 
 ## 3. Layout of the repository
 
@@ -53,4 +53,4 @@ The folders are used as follows.
 | tests/ | pytest tests, tests/cases for inputs written here |
 | doc/ | design notes and the review table |
 
-Generated netlists and benches are committed, and CI fails when they differ from a fresh run of the generator. Layouts go to build/gds and are never committed.
+Generated netlists and benches are committed, and CI fails when they differ from a fresh run of the generator. Layouts go to build/gds/KIT and are never committed.
