@@ -282,15 +282,35 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
     that both push the same state towards the other. The noise is swept up
     from 0 and the least noise at which a state is lost is the SNM.
     """
-    supply = figures.supply
+    reference = _seevinck(record, process, temp, figures.supply, folder, access=False)
+    return compare(f"hold SNM of {figures.cell} at {figures.supply:g} V", figures.hold_snm,
+                   reference, tolerance, "V", absolute=True)
+
+
+def check_read_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERANCE):
+    """6T read SNM of the core against the same circuit with M5 and M6 on.
+
+    Each storage node of Seevinck's circuit also carries its access device
+    with the wordline and the write bitline at the supply, as in a 6T read.
+    The figure compared is the core read SNM, which is the read SNM of the 6T.
+    """
+    reference = _seevinck(record, process, temp, figures.supply, folder, access=True)
+    return compare(f"6T read SNM of {figures.cell} at {figures.supply:g} V",
+                   figures.core_read_snm, reference, tolerance, "V", absolute=True)
+
+
+def _seevinck(record, process, temp, supply, folder, access):
     half = 0.5 * supply
-    devices = {name: (record.model(name), record.devices[name]) for name in ("M1", "M2", "M3", "M4")}
+    names = ("M1", "M2", "M3", "M4") + (("M5", "M6") if access else ())
+    devices = {name: (record.model(name), record.devices[name]) for name in names}
 
     def fet(name, drain, gate, source, bulk):
         model, device = devices[name]
-        return f"X{name}_{drain} {drain} {gate} {source} {bulk} {model} {record.kit.geometry(f'{device.w:.4g}', f'{device.l:.4g}')}"
+        size = record.kit.geometry(f"{device.w:.4g}", f"{device.l:.4g}")
+        return f"X{name}_{drain} {drain} {gate} {source} {bulk} {model} {size}"
 
-    lines = [f"Seevinck hold SNM of {figures.cell} at {supply:g} V",
+    label = "read" if access else "hold"
+    lines = [f"Seevinck {label} SNM at {supply:g} V",
              model_header(record.kit.name, process, temp),
              f"vdd vdd 0 dc {supply:.6g}",
              "vsweep sweep 0 dc 0"]
@@ -301,6 +321,8 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
                   fet("M3", q, gate_q, "0", "0"), fet("M4", q, gate_q, "vdd", "vdd"),
                   f"e{gate_qb} {gate_qb} {q} sweep 0 {sense * half:.6g}",
                   f"e{gate_q} {gate_q} {qb} sweep 0 {-sense * half:.6g}"]
+        if access:
+            lines += [fet("M5", qb, "vdd", "vdd", "0"), fet("M6", q, "vdd", "vdd", "0")]
     lines += [f".nodeset v(q1)={supply:.6g} v(qb1)=0 v(q0)=0 v(qb0)={supply:.6g}",
               ".control", *WRDATA_SETUP,
               f"dc vsweep 0 1 {SEEVINCK_STEP}",
@@ -309,8 +331,6 @@ def check_hold_snm(record, process, temp, figures, folder, tolerance=SNM_TOLERAN
 
     data = read_wrdata(Path(folder) / "seevinck.txt", ["v-sweep", "v(q1)", "v(q0)"])
     noise = data["v-sweep"] * half
-    reference = min(seevinck_flip(noise, data["v(q1)"], supply, 1),
-                    seevinck_flip(noise, data["v(q0)"], supply, 0))
-    return compare(f"hold SNM of {figures.cell} at {supply:g} V", figures.hold_snm,
-                   reference, tolerance, "V", absolute=True)
+    return min(seevinck_flip(noise, data["v(q1)"], supply, 1),
+               seevinck_flip(noise, data["v(q0)"], supply, 0))
 

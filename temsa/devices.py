@@ -231,7 +231,7 @@ def sweep_deck(kit_name, corner, geometries, extra="", commands=""):
     lines += ["",
               ".control",
               *WRDATA_SETUP,
-              f"dc vgate 0 {top:.4f} {SWEEP_STEP}",
+              f"dc vgate {kit.sweep_start:g} {top:.4f} {SWEEP_STEP}",
               f"wrdata {SWEEP_FILE} {' '.join(vectors)}",
               "echo \"@sweep_done = 1\""]
     if commands:

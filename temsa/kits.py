@@ -25,6 +25,7 @@ class Kit:
     size_unit: str = ""         # suffix of a size in um where the models take metres
     spiceinit: str = ""         # the kit's ngspice start-up file, copied into each run folder
     environment: tuple = ()     # (name, value) pairs that the start-up file reads
+    sweep_start: float = 0.0    # V, first gate voltage of the device sweeps
 
     def size(self, text):
         """A width or length in um, a number or a {parameter}, as the models take it."""
@@ -75,6 +76,10 @@ KITS = {
         # under $PDK_ROOT/$PDK.
         spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         environment=(("PDK", "ihp-sg13g2"),),
+        # A long lv nfet carries a hundredth of its threshold current at
+        # Vgs = 0 at ff_hot, so the sweeps start below 0 to keep the
+        # subthreshold window on the curve.
+        sweep_start=-0.3,
     ),
 }
 

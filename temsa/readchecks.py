@@ -15,13 +15,17 @@ STEP_TOLERANCE     = 0.01     # relative
 DIP_TOLERANCE      = 0.002    # V
 NUDGE              = 0.002    # V, gate step of the sensitivity runs
 
-# Threshold mismatch of the kit's core nfet as its model draws it: the
-# standard deviation is sw_mm_vth0 / sqrt(W L) times a geometry factor, with
-# W and L in um (continuous models, subcircuit sky130_fd_pr__nfet_01v8).
+# Threshold mismatch of the kit's core nfet as its model draws it, with W
+# and L in um. SKY130 (continuous models, sky130_fd_pr__nfet_01v8): the
+# standard deviation is sw_mm_vth0 / sqrt(W L) times a geometry factor.
+# SG13G2 (sg13_lv_nmos of the mismatch sections): delvto is drawn with a
+# standard deviation of sg13g2_lv_nmos_delvto_mm / sqrt(W L). The mobility and
+# size terms of either kit are left out.
 VTH_MISMATCH = {
     "sky130": (3.356e-3,
                lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
                * (0.001 * 56 / (w * l) + 0.999)),
+    "sg13g2": (3.9e-3, lambda w, l: 1.0),
 }
 
 

@@ -376,13 +376,16 @@ def corner_figures(folder, corner, candidate, loop_delay, tied=False):
 # and answers on stdout. Every batch of commands ends with an echo of a
 # numbered marker, so the answer is read up to that line. Output lines other
 # than the chatter below, the echoed commands and figures fail the batch.
+# The first point of a write ramp can need dynamic gmin stepping on SG13G2,
+# which is accepted once it completes; a failed stepping stays unparsed.
 
 CHATTER = re.compile(r"^(?:Note: No compatibility mode selected!|Circuit: .*|"
                      r"Doing analysis at TEMP = .*|Using (?:SPARSE 1\.3|KLU) as Direct Linear Solver|"
                      r"No\. of Data Rows : \d+|Reset re-loads circuit .*|"
                      r"Note: Simulation executed from \.control section|Reference value : +\S+|"
                      r"Checking parameters for BSIM 4\.\d model \S+|Warning: (?:Eta0|Nfactor|Pdibl1|Pdibl2) = \S+ is negative\.|"
-                     r"Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.)$")
+                     r"Warning: A2 = \S+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.|"
+                     r"Note: Starting dynamic gmin stepping|Note: Dynamic gmin stepping completed)$")
 PROMPT = re.compile(r"^ngspice \d+ -> ?(.*)$")
 MARKER = "answer"
 

@@ -183,3 +183,10 @@ def test_access_time_6t(record, tmp_path):
     cells = measure_cells(record, PROCESS, TEMP, [("bitcell_6t", 1.8)], tmp_path)
     result = checks.check_access_time(cells[("bitcell_6t", 1.8)])
     assert 0.8 < result.ratio < 1.2
+
+
+def test_read_snm_6t(record, tmp_path):
+    cells = measure_cells(record, PROCESS, TEMP, [("bitcell_6t", record.vdd)], tmp_path / "cells")
+    result = checks.check_read_snm(record, PROCESS, TEMP, cells[("bitcell_6t", record.vdd)],
+                                   tmp_path / "seevinck")
+    assert result.measured == cells[("bitcell_6t", record.vdd)].read_snm
