@@ -26,6 +26,7 @@ class Kit:
     spiceinit: str = ""         # the kit's ngspice start-up file, copied into each run folder
     environment: tuple = ()     # (name, value) pairs that the start-up file reads
     sweep_start: float = 0.0    # V, first gate voltage of the device sweeps
+    vth_mismatch: tuple = None  # V um and a factor of (W, L) in um, core nfet
 
     def size(self, text):
         """A width or length in um, a number or a {parameter}, as the models take it."""
@@ -56,6 +57,10 @@ KITS = {
         # is simulated. One value at every corner errs on the safe side at
         # both ends of the step band.
         loop_delay=100e-12,
+        # Continuous models, sky130_fd_pr__nfet_01v8: the threshold's standard
+        # deviation is sw_mm_vth0 / sqrt(W L) times this geometry factor.
+        vth_mismatch=(3.356e-3, lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
+                      * (0.001 * 56 / (w * l) + 0.999)),
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -80,6 +85,10 @@ KITS = {
         # Vgs = 0 at ff_hot, so the sweeps start below 0 to keep the
         # subthreshold window on the curve.
         sweep_start=-0.3,
+        # Mismatch sections, sg13_lv_nmos: delvto has a standard deviation of
+        # sg13g2_lv_nmos_delvto_mm / sqrt(W L). Mobility and size terms are
+        # left out, as on SKY130.
+        vth_mismatch=(3.9e-3, lambda w, l: 1.0),
     ),
 }
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from temsa import readport
 from temsa.checks import CheckError, compare
+from temsa.kits import KitError, get_kit
 from temsa.spice import model_header, run
 
 SIGMA_TOLERANCE    = 0.20     # relative, hand sigma against the samples
@@ -14,20 +15,6 @@ TRACKING_TOLERANCE = 0.02     # steps
 STEP_TOLERANCE     = 0.01     # relative
 DIP_TOLERANCE      = 0.002    # V
 NUDGE              = 0.002    # V, gate step of the sensitivity runs
-
-# Threshold mismatch of the kit's core nfet as its model draws it, with W
-# and L in um. SKY130 (continuous models, sky130_fd_pr__nfet_01v8): the
-# standard deviation is sw_mm_vth0 / sqrt(W L) times a geometry factor.
-# SG13G2 (sg13_lv_nmos of the mismatch sections): delvto is drawn with a
-# standard deviation of sg13g2_lv_nmos_delvto_mm / sqrt(W L). The mobility and
-# size terms of either kit are left out.
-VTH_MISMATCH = {
-    "sky130": (3.356e-3,
-               lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
-               * (0.001 * 56 / (w * l) + 0.999)),
-    "sg13g2": (3.9e-3, lambda w, l: 1.0),
-}
-
 
 @dataclass(frozen=True)
 class Sensitivity:
@@ -38,11 +25,15 @@ class Sensitivity:
 
 def threshold_sigma(kit_name, width, length):
     """Standard deviation of the threshold of one nfet, in V."""
-    if kit_name not in VTH_MISMATCH:
+    try:
+        kit = get_kit(kit_name)
+    except KitError as error:
+        raise CheckError(str(error)) from None
+    if kit.vth_mismatch is None:
         raise CheckError(f"no threshold mismatch model for kit '{kit_name}'")
     if not width > 0 or not length > 0:
         raise CheckError(f"device {width!r}/{length!r} has no area")
-    value, factor = VTH_MISMATCH[kit_name]
+    value, factor = kit.vth_mismatch
     return value * factor(width, length) / math.sqrt(width * length)
 
 
