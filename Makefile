@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON ?= python3
 KITS        := sky130 sg13g2
-LAYOUT_KITS := sky130
+LAYOUT_KITS := sky130 sg13g2
 TABLE_KITS  := sky130
 
 # one thread per ngspice run

@@ -21,6 +21,14 @@ def _generators(kit_name):
             bitcell_stack.CELL: bitcell_stack.draw,
         }
         return drawings, bitcell_8t.load
+    if kit_name == "sg13g2":
+        from temsa.layout import bitcell_sg13g2 as cells
+        drawings = {
+            cells.CELL: cells.draw,
+            cells.REPLICA: partial(cells.draw, replica=True),
+            cells.STACK: cells.draw_stack,
+        }
+        return drawings, cells.load
     raise KitError(f"kit '{kit_name}' has no layout generators")
 
 
