@@ -167,12 +167,18 @@ def draw(record, replica=False, layout=None):
                    y_wwl + kit.VIA_PAD_LONG + kit.MET1_SPACE + kit.PAD_HALF_LONG - ptap.activ.height() // 2)
     p_top = p_bottom + pull_up.activ.height()
 
-    # M7's gate contact on the Q strap, moved onto the gate if the strap
-    # misses it
-    y_m7 = min(max(y_q, m7_gate[0] + kit.POLY_WIDTH // 2), m7_gate[1] - kit.POLY_WIDTH // 2)
+    # M7's gate contact, and Q on Metal1 across M7's gate between the tail
+    # and RBL rows where the gate is long enough. That bar ends the Metal1
+    # sidewall and the via stack's fringe from RBL to the tail row, some
+    # 17 aF in Magic's model without it.
+    y_rbl = m7_bottom + m7.columns[-1]
+    shield_low = m7_bottom + m7.columns[0] + kit.HALF_CONT + kit.MET1_SPACE + STRAP_HALF
+    shield_high = y_rbl - kit.VIA_PAD_SHORT - kit.MET1_SPACE - STRAP_HALF
+    q_over_gate = shield_low <= shield_high
+    y_m7 = max(y_q, shield_low) if q_over_gate else y_q
+    y_m7 = min(max(y_m7, m7_gate[0] + kit.POLY_WIDTH // 2), m7_gate[1] - kit.POLY_WIDTH // 2)
     if y_m7 - kit.PC_HALF < y_rwl + kit.PC_HALF + kit.POLY_SPACE:
         raise ValueError("M7's gate contact runs into M8's")
-    y_rbl = m7_bottom + m7.columns[-1]
     if y_rbl - kit.STACK_HALF < y_wwl + kit.TRACK_HALF + kit.MET_SPACE:
         raise ValueError("RBL's via stack runs into the WWL track")
 
@@ -274,6 +280,8 @@ def draw(record, replica=False, layout=None):
         canvas.box("GatPoly", pc_read - kit.PC_HALF, low, rows[0] - kit.ENDCAP + kit.GRID * 4, high)
     canvas.centred("Via1", pc_read, y_rwl, kit.HALF_VIA, kit.HALF_VIA)
     canvas.centred("Metal1", pc_read, y_rwl, kit.VIA_PAD_LONG, kit.lone_half(kit.VIA_PAD_LONG))
+    if q_over_gate:
+        canvas.box("Metal1", pc_read - half, y_m7 - STRAP_HALF, read_right, y_m7 + STRAP_HALF)
     if y_m7 != y_q:
         canvas.box("Metal1", pc_read - half, min(y_q, y_m7) - STRAP_HALF, pc_read + half, max(y_q, y_m7) + STRAP_HALF)
 
@@ -341,7 +349,7 @@ def draw(record, replica=False, layout=None):
     # of the rows join into one VSS line along the column.
 
     strip_left = x_wbl + track + kit.MET_WIDE_SPACE
-    strip_right = right - EDGE_POLY
+    strip_right = right
     hole_left = x_rbl - kit.STACK_HALF - kit.MET_SPACE
     hole_right = x_rbl + kit.STACK_HALF + kit.MET_SPACE
     hole_bottom = y_rbl - kit.STACK_HALF - kit.MET_SPACE
@@ -352,6 +360,22 @@ def draw(record, replica=False, layout=None):
     canvas.box("Metal3", strip_left, 0, strip_right, hole_bottom)
     for low, high in beside:
         canvas.box("Metal3", low, hole_bottom - kit.GRID * 2, high, top)
+
+    # VSS stubs of Metal4 beside RBL across the RWL band. Magic stops an
+    # edge's fringe at the nearest shape of the same layer, and without them
+    # RBL's edges reach the RWL track past the strip's sides (1.7 aF). They
+    # end one spacing above the track, because each further micron of stub
+    # adds some 0.2 fF from RBL to VSS.
+    stub_top = y_rwl + kit.TRACK_HALF + kit.MET_SPACE
+    for side in (-1, 1):
+        inner = x_rbl + side * (track + kit.MET_SPACE)
+        outer = inner + side * kit.MET_WIDTH
+        low, high = min(inner, outer), max(inner, outer)
+        if low < strip_left or high > strip_right:
+            raise ValueError("the RBL shield stubs do not fit over the VSS strip")
+        canvas.box("Metal4", low, 0, high, stub_top)
+        x_stub = kit.snap((low + high) / 2)
+        canvas.centred("Via3", x_stub, kit.snap(stub_top / 2), kit.HALF_VIA, kit.HALF_VIA)
 
     # strip onto the VSS row at the bottom edge
     x_strip_via = kit.snap((m8_right_rows[0] + read_right) / 2)
