@@ -101,20 +101,28 @@ def draw(record, replica=False, layout=None):
     x_pair = x_m5 + access.activ.width() + kit.ACTIV_SPACE
     x_m6 = x_pair + pull_down.activ.width() + kit.ACTIV_SPACE
     m6_right = x_m6 + access.activ.width()
-    if pull_up.gates != pull_down.gates or pull_up.columns != pull_down.columns:
-        raise ValueError("the pull-up PCell does not line up with the pull-down PCell")
+    # The p pair shares the middle column's x. A finger under 0.3 um keeps
+    # its gates further from the contacts, so the gates may step across the
+    # gap between the rows.
+    x_up = x_pair + pull_down.columns[1] - pull_up.columns[1]
 
     x_wblb, x_qb_m5 = (x_m5 + column for column in access.columns)
     x_q_m6, x_wbl = (x_m6 + column for column in access.columns)
     x_qb, x_mid, x_q = (x_pair + column for column in pull_down.columns)
-    (g1_left, g1_right), (g2_left, g2_right) = ((x_pair + a, x_pair + b) for a, b in pull_down.gates)
+    up_qb, _, up_q = (x_up + column for column in pull_up.columns)
+    gates_down = [(x_pair + a, x_pair + b) for a, b in pull_down.gates]
+    gates_up = [(x_up + a, x_up + b) for a, b in pull_up.gates]
+    (g1_left, g1_right), (g2_left, g2_right) = ((min(down[0], up[0]), max(down[1], up[1]))
+                                                for down, up in zip(gates_down, gates_up))
+    qb_span = (min(x_qb, up_qb), max(x_qb, up_qb))
+    q_span = (min(x_q, up_q), max(x_q, up_q))
     m5_gate = [x_m5 + value for value in access.gates[0]]
     m6_gate = [x_m6 + value for value in access.gates[0]]
 
     # Strap contacts, each pushed off its gate towards the middle column so
     # that its Metal1 clears the storage node column beside it
-    pc_q = max(x_qb + PAD_CLEAR, kit.snap((g1_left + g1_right) / 2))
-    pc_qb = min(x_q - PAD_CLEAR, kit.snap((g2_left + g2_right) / 2))
+    pc_q = max(qb_span[1] + PAD_CLEAR, kit.snap((g1_left + g1_right) / 2))
+    pc_qb = min(q_span[0] - PAD_CLEAR, kit.snap((g2_left + g2_right) / 2))
     if pc_q + kit.PC_HALF > g2_left - kit.POLY_SPACE or pc_qb - kit.PC_HALF < g1_right + kit.POLY_SPACE:
         raise ValueError("cross-coupled gate contacts do not fit between the gates")
     if pc_q - kit.PC_HALF >= g1_right or pc_qb + kit.PC_HALF <= g2_left:
@@ -130,7 +138,12 @@ def draw(record, replica=False, layout=None):
 
     read_width = max(m7.activ.height(), m8.activ.height())
     read_left = max(m6_right + kit.ACTIV_SPACE, m6_right + kit.POLY_ACTIV + kit.PC_HALF + SIDE_PAD)
-    read_right = read_left + read_width
+    # A narrow read column is widened on its left, so that RBL's via stack
+    # leaves room for the VSS strip beside it and the Metal4 stubs
+    strip_left = x_wbl + kit.TRACK_HALF + kit.MET_WIDE_SPACE
+    rbl_low = strip_left + kit.MET_WIDTH + kit.MET_SPACE + kit.STACK_HALF
+    rbl_reach = kit.TRACK_HALF + kit.MET_SPACE + kit.MET_WIDTH
+    read_right = max(read_left + read_width, rbl_low + rbl_reach - kit.ENDCAP - EDGE_POLY)
     pc_read = read_left - SIDE_PAD
     right = read_right + kit.ENDCAP + EDGE_POLY
     left = x_m5 - EDGE_ACTIV
@@ -149,14 +162,11 @@ def draw(record, replica=False, layout=None):
     m8_gate = m8.gates[0]
     m8_bottom = max(EDGE_ACTIV, EDGE_PAD + kit.MET_SPACE + kit.TRACK_HALF - (m8_gate[0] + m8_gate[1]) // 2)
     y_rwl = m8_bottom + (m8_gate[0] + m8_gate[1]) // 2
-    m7_bottom = m8_bottom + m8.activ.width() + kit.ACTIV_SPACE
-    m7_gate = [m7_bottom + value for value in m7.gates[0]]
 
     access_contact = access.activ.top - access.contacts[0][1]   # Activ top to the contact row
     n_height = max(pull_down.activ.height(), access.activ.height())
     n_top = max(psd_top + kit.PSD_NGATE + n_height,
                 y_rwl + kit.TRACK_HALF + kit.MET_SPACE + kit.STACK_HALF + access_contact)
-    n_bottom = n_top - n_height
     y_bitline = n_top - access_contact
 
     y_q = n_top + kit.MET1_SPACE + STRAP_HALF
@@ -166,6 +176,12 @@ def draw(record, replica=False, layout=None):
     p_bottom = max(y_qb + kit.PC_HALF + kit.POLY_ACTIV, y_qb + STRAP_HALF + kit.MET1_SPACE,
                    y_wwl + kit.VIA_PAD_LONG + kit.MET1_SPACE + kit.PAD_HALF_LONG - ptap.activ.height() // 2)
     p_top = p_bottom + pull_up.activ.height()
+
+    # M7 over M8, raised where a short M7 would bring RBL's via stack so low
+    # that the VSS strip under RBL would stop short of the WWL track
+    m7_bottom = max(m8_bottom + m8.activ.width() + kit.ACTIV_SPACE,
+                    y_wwl + kit.TRACK_HALF + kit.MET_SPACE + kit.STACK_HALF - m7.columns[-1])
+    m7_gate = [m7_bottom + value for value in m7.gates[0]]
 
     # M7's gate contact, and Q on Metal1 across M7's gate between the tail
     # and RBL rows where the gate is long enough. That bar ends the Metal1
@@ -179,8 +195,6 @@ def draw(record, replica=False, layout=None):
     y_m7 = min(max(y_m7, m7_gate[0] + kit.POLY_WIDTH // 2), m7_gate[1] - kit.POLY_WIDTH // 2)
     if y_m7 - kit.PC_HALF < y_rwl + kit.PC_HALF + kit.POLY_SPACE:
         raise ValueError("M7's gate contact runs into M8's")
-    if y_rbl - kit.STACK_HALF < y_wwl + kit.TRACK_HALF + kit.MET_SPACE:
-        raise ValueError("RBL's via stack runs into the WWL track")
 
     top = max(p_top + kit.MET1_SPACE + RAIL,
               y_rbl + kit.VIA_PAD_SHORT + kit.MET1_SPACE + RAIL,
@@ -197,7 +211,7 @@ def draw(record, replica=False, layout=None):
     canvas.place(access, flat(access, x_m5, n_top - access.activ.height()))
     canvas.place(access, flat(access, x_m6, n_top - access.activ.height()))
     canvas.place(pull_down, flat(pull_down, x_pair, n_top - pull_down.activ.height()))
-    canvas.place(pull_up, flat(pull_up, x_pair, p_bottom))
+    canvas.place(pull_up, flat(pull_up, x_up, p_bottom))
 
     # turned: local x runs up, local y runs leftwards from the right edge
     def turned(device, bottom):
@@ -215,12 +229,18 @@ def draw(record, replica=False, layout=None):
     half = kit.HALF_CONT
 
     # Gates from the n row to the p row
-    for gate_left, gate_right in ((g1_left, g1_right), (g2_left, g2_right)):
-        canvas.box("GatPoly", gate_left, n_top, gate_right, p_bottom)
+    for down, up in zip(gates_down, gates_up):
+        if down == up:
+            canvas.box("GatPoly", down[0], n_top, down[1], p_bottom)
+        else:
+            canvas.box("GatPoly", min(down[0], up[0]), n_top + kit.POLY_ACTIV,
+                       max(down[1], up[1]), p_bottom - kit.POLY_ACTIV)
 
     # Storage node columns across the gap, and each onto its access device
-    canvas.box("Metal1", x_qb - half, n_top - kit.GRID * 2, x_qb + half, p_bottom + kit.GRID * 2)
-    canvas.box("Metal1", x_q - half, n_top - kit.GRID * 2, x_q + half, p_bottom + kit.GRID * 2)
+    n_middle = n_top - pull_down.activ.height() // 2
+    p_middle = p_bottom + pull_up.activ.height() // 2
+    canvas.box("Metal1", qb_span[0] - half, n_middle, qb_span[1] + half, p_middle)
+    canvas.box("Metal1", q_span[0] - half, n_middle, q_span[1] + half, p_middle)
     access_bottom = n_top - access.activ.height()
     canvas.box("Metal1", x_qb_m5 - half, access_bottom, x_qb + half, n_top)
     canvas.box("Metal1", x_q - half, access_bottom, x_q_m6 + half, n_top)
@@ -231,7 +251,7 @@ def draw(record, replica=False, layout=None):
     canvas.box("GatPoly", g1_left, y_q - kit.PC_HALF, pc_q + kit.PC_HALF, y_q + kit.PC_HALF)
     canvas.box("GatPoly", pc_qb - kit.PC_HALF, y_qb - kit.PC_HALF, g2_right, y_qb + kit.PC_HALF)
     canvas.box("Metal1", pc_q - half, y_q - STRAP_HALF, pc_read + half, y_q + STRAP_HALF)
-    canvas.box("Metal1", x_qb - half, y_qb - STRAP_HALF, pc_qb + half, y_qb + STRAP_HALF)
+    canvas.box("Metal1", qb_span[0] - half, y_qb - STRAP_HALF, pc_qb + half, y_qb + STRAP_HALF)
 
     y_label = kit.snap((n_top + p_bottom) / 2)
     canvas.label("Metal1", "Q", x_q, y_label)
@@ -240,10 +260,10 @@ def draw(record, replica=False, layout=None):
 
     # Supply columns. In the replica the QB column runs down to the VSS rail
     # too, which is the replica's strap to VSS.
-    canvas.box("Metal1", x_mid - half, 0, x_mid + half, n_bottom + kit.GRID * 2)
-    canvas.box("Metal1", x_mid - half, p_top - kit.GRID * 2, x_mid + half, top)
+    canvas.box("Metal1", x_mid - half, 0, x_mid + half, n_middle)
+    canvas.box("Metal1", x_mid - half, p_middle, x_mid + half, top)
     if replica:
-        canvas.box("Metal1", x_qb - half, 0, x_qb + half, n_bottom + kit.GRID * 2)
+        canvas.box("Metal1", x_qb - half, 0, x_qb + half, n_middle)
 
     # Write wordline contacts over the access gates, onto the WWL track
     for gate_left, gate_right in (m5_gate, m6_gate):
@@ -269,15 +289,16 @@ def draw(record, replica=False, layout=None):
     y_vss_row, y_tail_low = (m8_bottom + value for value in m8.columns)
     y_tail_high, _ = (m7_bottom + value for value in m7.columns)
 
-    # Gate contacts left of the column, bridged onto the gates
-    for y, gate, rows in ((y_rwl, (m8_bottom + m8_gate[0], m8_bottom + m8_gate[1]), m8_right_rows),
-                          (y_m7, m7_gate, m7_right_rows)):
+    # Gate contacts left of the column, bridged onto the gates' ends
+    for y, gate, device in ((y_rwl, (m8_bottom + m8_gate[0], m8_bottom + m8_gate[1]), m8),
+                            (y_m7, m7_gate, m7)):
         kit.gate_contact(canvas, pc_read, y)
         low = max(gate[0], y - kit.PC_HALF)
         high = min(gate[1], y + kit.PC_HALF)
         if high - low < kit.POLY_WIDTH:
             raise ValueError(f"read-port gate contact at {y} nm misses its gate")
-        canvas.box("GatPoly", pc_read - kit.PC_HALF, low, rows[0] - kit.ENDCAP + kit.GRID * 4, high)
+        poly_end = read_right + device.activ.bottom - device.poly.top
+        canvas.box("GatPoly", pc_read - kit.PC_HALF, low, poly_end + kit.GRID * 4, high)
     canvas.centred("Via1", pc_read, y_rwl, kit.HALF_VIA, kit.HALF_VIA)
     canvas.centred("Metal1", pc_read, y_rwl, kit.VIA_PAD_LONG, kit.lone_half(kit.VIA_PAD_LONG))
     if q_over_gate:
@@ -290,9 +311,10 @@ def draw(record, replica=False, layout=None):
     tail_left = max(m8_right_rows[0], m7_right_rows[0])
     canvas.box("Metal1", tail_left, y_tail_low - half, read_right, y_tail_high + half)
 
-    # RBL stack on the drain row
-    x_rbl = kit.snap((m7_right_rows[0] + read_right) / 2)
-    kit.stack(canvas, x_rbl, y_rbl, top="Metal4", across=True)
+    # RBL stack on the drain row, left of centre on a narrow M7 so that the
+    # VSS stubs beside RBL stay inside the frame
+    x_rbl = max(rbl_low, min(kit.snap((m7_right_rows[0] + read_right) / 2), right - rbl_reach))
+    kit.stack(canvas, x_rbl, y_rbl, top="Metal4", across=True, long=kit.lone_half(kit.VIA_PAD_SHORT))
 
     # ========================================================================
     # Taps, wells and implants
@@ -307,7 +329,7 @@ def draw(record, replica=False, layout=None):
     # nBuLay that must keep 1 um from the cell's N+ Activ (NBL.e)
     ntap_left = kit.NWELL_NTAP + left + kit.GRID
     ntap_right = ntap_left + ptap.activ.width()
-    if ntap_right > x_pair - kit.PSD_ACTIV - kit.GRID * 6:
+    if ntap_right > x_up - kit.PSD_ACTIV - kit.GRID * 6:
         raise ValueError("the n-well tap does not fit left of the p row")
     x_ntap = kit.snap((ntap_left + ntap_right) / 2)
     y_ntap = p_bottom + ptap.activ.height() // 2
@@ -315,10 +337,10 @@ def draw(record, replica=False, layout=None):
     canvas.centred("Cont", x_ntap, y_ntap, half, half)
     canvas.box("Metal1", x_ntap - half, y_ntap - kit.PAD_HALF_LONG, x_ntap + half, top)
 
-    well_right = x_pair + pull_up.activ.width() + kit.NWELL_PDIFF
+    well_right = x_up + pull_up.activ.width() + kit.NWELL_PDIFF
     canvas.box("NWell", ntap_left - kit.NWELL_NTAP, p_bottom - kit.NWELL_PDIFF, well_right, top)
-    canvas.box("pSD", x_pair - kit.PSD_ACTIV, p_bottom - kit.PSD_NGATE,
-               x_pair + pull_up.activ.width() + kit.PSD_ACTIV, top)
+    canvas.box("pSD", x_up - kit.PSD_ACTIV, p_bottom - kit.PSD_NGATE,
+               x_up + pull_up.activ.width() + kit.PSD_ACTIV, top)
 
     # ========================================================================
     # Rails and tracks
@@ -345,17 +367,16 @@ def draw(record, replica=False, layout=None):
     # ========================================================================
     # RBL runs on Metal4 over a VSS strip of Metal3 that covers the RWL and
     # WWL tracks and the tail, from the bottom edge up to RBL's via stack,
-    # and passes that stack on its right to the top edge, so that the strips
-    # of the rows join into one VSS line along the column.
+    # and passes that stack on whichever side has room up to the top edge,
+    # so that the strips of the rows join into one VSS line along the column.
 
-    strip_left = x_wbl + track + kit.MET_WIDE_SPACE
     strip_right = right
     hole_left = x_rbl - kit.STACK_HALF - kit.MET_SPACE
     hole_right = x_rbl + kit.STACK_HALF + kit.MET_SPACE
     hole_bottom = y_rbl - kit.STACK_HALF - kit.MET_SPACE
     beside = [(low, high) for low, high in ((strip_left, hole_left), (hole_right, strip_right))
               if high - low >= kit.MET_WIDTH]
-    if not beside or hole_bottom <= y_wwl + kit.TRACK_HALF:
+    if not beside or hole_bottom < y_wwl + kit.TRACK_HALF:
         raise ValueError("the VSS strip does not pass RBL's via stack")
     canvas.box("Metal3", strip_left, 0, strip_right, hole_bottom)
     for low, high in beside:

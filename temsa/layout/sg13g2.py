@@ -151,10 +151,12 @@ def microns(value_nm):
 
 @dataclass(frozen=True)
 class Device:
-    """A PCell variant as drawn in its own frame, nm: Activ box, contact
-    column centres in x, gates as (left, right) and the bounding box."""
+    """A PCell variant as drawn in its own frame, nm: Activ and GatPoly
+    boxes, contact column centres in x, gates as (left, right) and the
+    contact centres."""
     cell: int
     activ: db.Box
+    poly: db.Box
     columns: tuple
     gates: tuple
     contacts: tuple
@@ -204,7 +206,7 @@ class Canvas:
         columns = tuple(sorted({x for x, _ in contacts}))
         gates = tuple(sorted((polygon.bbox().left, polygon.bbox().right)
                              for polygon in (shapes("GatPoly") & shapes("Activ")).each()))
-        found = Device(cell.cell_index(), activ, columns, gates, contacts)
+        found = Device(cell.cell_index(), activ, shapes("GatPoly").bbox(), columns, gates, contacts)
         self.devices[key] = found
         return found
 
@@ -258,9 +260,9 @@ def lone_half(short_half):
     return up(MET1_AREA / (4 * short_half))
 
 
-def stack(canvas, x, y, top="Metal3", across=False):
+def stack(canvas, x, y, top="Metal3", across=False, long=VIA_PAD_LONG):
     """Via1 on drawn Metal1, then square pads of legal area up to top."""
-    via1(canvas, x, y, across)
+    via1(canvas, x, y, across, long)
     canvas.centred("Metal2", x, y, STACK_HALF, STACK_HALF)
     canvas.centred("Via2", x, y, HALF_VIA, HALF_VIA)
     if top == "Metal4":
