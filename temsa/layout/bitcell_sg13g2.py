@@ -384,9 +384,10 @@ def draw(record, replica=False, layout=None):
 
     # VSS stubs of Metal4 beside RBL across the RWL band. Magic stops an
     # edge's fringe at the nearest shape of the same layer, and without them
-    # RBL's edges reach the RWL track past the strip's sides (1.7 aF). They
-    # end one spacing above the track, because each further micron of stub
-    # adds some 0.2 fF from RBL to VSS.
+    # RBL's edges reach the RWL track past the strip's sides (3.5 aF, and
+    # 1.7 aF with stubs that end at the track). They end one spacing above
+    # the track, because each further micron of stub adds some 0.4 fF from
+    # RBL to VSS.
     stub_top = y_rwl + kit.TRACK_HALF + kit.MET_SPACE
     for side in (-1, 1):
         inner = x_rbl + side * (track + kit.MET_SPACE)

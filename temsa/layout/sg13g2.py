@@ -50,13 +50,8 @@ ENDCAP          = 180    # Gat.c
 POLY_ACTIV      = 70     # Gat.d
 
 CONT            = 160    # Cnt.a
-CONT_SPACE      = 180    # Cnt.b
-ACTIV_CONT      = 70     # Cnt.c
 POLY_CONT       = 70     # Cnt.d
-PC_ACTIV        = 140    # Cnt.e
-CONT_GATE       = 110    # Cnt.f
 
-MET1_WIDTH      = 160    # M1.a
 MET1_SPACE      = 180    # M1.b
 MET1_CONT_END   = 50     # M1.c1
 MET1_AREA       = 90000  # M1.d, nm2
@@ -72,13 +67,10 @@ MET_WIDE_SPACE  = 240    # M2.e, M3.e, beside a line over 0.39 um wide
 MET_AREA        = 144000 # M2.d, M3.d, nm2
 
 NWELL_PDIFF     = 310    # NW.c
-NWELL_NDIFF     = 310    # NW.d
 NWELL_NTAP      = 240    # NW.e
 PSD_ACTIV       = 180    # pSD.c and pSD.d
 PSD_TAP         = 30     # pSD.c1
 PSD_NGATE       = 300    # pSD.j
-PSD_WIDTH       = 310    # pSD.a
-PSD_SPACE       = 310    # pSD.b
 PSD_AREA        = 250000 # pSD.k, nm2
 
 # Derived sizes
@@ -89,7 +81,7 @@ PAD_HALF_LONG   = HALF_CONT + MET1_CONT_END               # Metal1 over a contac
 VIA_PAD_SHORT   = HALF_VIA + MET1_VIA                     # Metal1 around a via, short side
 VIA_PAD_LONG    = HALF_VIA + MET_VIA_END                  # Metal1 around a via, endcap side
 TRACK_HALF      = MET_WIDTH // 2                          # Metal2 to Metal4 line
-STACK_HALF      = 190                                     # Metal2 and Metal3 pad of a stacked via, M2.d
+STACK_HALF      = 190                                     # square Metal2 or Metal3 pad of MET_AREA
 
 
 def snap(value_nm):

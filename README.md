@@ -2,7 +2,7 @@
 
 TEMSA (Two-kit Equal-Margin Sizing Assistant) is a Python package that sizes decoupled-read SRAM cells, following the method of Comparative BTI Reliability Analysis of SRAM Cell Designs in Nano-Scale CMOS Technology (Section III). The 6T cell is judged at nominal supply, and the 8T and 10T core supplies are lowered until their hold SNM equals the 6T read SNM. The sizing is proven on a compute-in-memory column of sixteen 8T cells, laid out and signed off on SKY130 and, later, on SG13G2.
 
-The first blocks, the 8T bitcell and its timing replica, are built for each kit from its sizing record (sizing/sky130.toml, sizing/sg13g2.toml) into netlists, benches and layouts, together with a four-row stack that shows how the two cells abut in a column. The first-order sizing and the sizing refinement run on both kits by the same commands, and the Table I comparison on SKY130:
+The first blocks, the 8T bitcell and its timing replica, are built for each kit from its sizing record (sizing/sky130.toml, sizing/sg13g2.toml) into netlists, benches and layouts, together with a four-row stack that shows how the two cells abut in a column. The SG13G2 layouts place the kit's SG13_dev PCells. The first-order sizing and the sizing refinement run on both kits by the same commands, and the Table I comparison on SKY130:
 
     temsa first-order --kit sky130
     temsa size --kit sky130
