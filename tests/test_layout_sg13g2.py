@@ -158,6 +158,15 @@ def test_unequal_pair_fails(tmp_path):
         bitcell_sg13g2.draw(record)
 
 
+def test_narrow_finger_grid(tmp_path):
+    # the PCells draw no contacts on a finger under 0.3 um off the 10 nm grid
+    on_grid = bitcell_sg13g2.load(_record(tmp_path, {"M5": (0.16, 0.13), "M6": (0.16, 0.13)}, "on.toml"))
+    assert bitcell_sg13g2.draw(on_grid).pitch
+    off_grid = bitcell_sg13g2.load(_record(tmp_path, {"M5": (0.155, 0.13), "M6": (0.155, 0.13)}, "off.toml"))
+    with pytest.raises(ValueError, match="10 nm grid"):
+        bitcell_sg13g2.draw(off_grid)
+
+
 def test_unknown_kit(tmp_path):
     with pytest.raises(KitError):
         build_kit("nokit", tmp_path / "gds")
