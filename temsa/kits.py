@@ -27,6 +27,7 @@ class Kit:
     environment: tuple = ()     # (name, value) pairs that the start-up file reads
     sweep_start: float = 0.0    # V, first gate voltage of the device sweeps
     vth_mismatch: tuple = None  # V um and a factor of (W, L) in um, core nfet
+    size_mismatch: tuple = (0.0, 0.0, 0.0)  # mobility (um, relative), W and L sigma (um)
 
     def size(self, text):
         """A width or length in um, a number or a {parameter}, as the models take it."""
@@ -58,7 +59,8 @@ KITS = {
         # both ends of the step band.
         loop_delay=100e-12,
         # Continuous models, sky130_fd_pr__nfet_01v8: the threshold's standard
-        # deviation is sw_mm_vth0 / sqrt(W L) times this geometry factor.
+        # deviation is sw_mm_vth0 / sqrt(W L) times this geometry factor. Its
+        # other mismatch terms are left out of the hand sigma.
         vth_mismatch=(3.356e-3, lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
                       * (0.001 * 56 / (w * l) + 0.999)),
     ),
@@ -86,9 +88,11 @@ KITS = {
         # subthreshold window on the curve.
         sweep_start=-0.3,
         # Mismatch sections, sg13_lv_nmos: delvto has a standard deviation of
-        # sg13g2_lv_nmos_delvto_mm / sqrt(W L). Mobility and size terms are
-        # left out, as on SKY130.
+        # sg13g2_lv_nmos_delvto_mm / sqrt(W L), factuo a relative one of
+        # sg13g2_lv_nmos_factuo_mm / sqrt(W L), and W and L are drawn with
+        # sg13g2_lv_nmos_dw_mm and _dl_mm.
         vth_mismatch=(3.9e-3, lambda w, l: 1.0),
+        size_mismatch=(0.005, 0.004, 0.002),
     ),
 }
 

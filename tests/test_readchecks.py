@@ -57,6 +57,26 @@ def test_hand_sigma_keeps_each_device_to_its_own_size():
         readchecks.hand_sigma("sky130", sizes, Sensitivity(0.0, 1e-6, 1e-6))
 
 
+@pytest.mark.parametrize("device", [0, 1])
+def test_hand_sigma_size_and_mobility_terms(device):
+    # SG13G2 draws W with 4 nm, L with 2 nm and mobility with 0.5 % um
+    sizes = ((0.30, 1.59), (0.18, 0.26))
+    widths, lengths = [0.0, 0.0], [0.0, 0.0]
+    widths[device], lengths[device] = 10e-6, -5e-6
+    sensitivity = Sensitivity(20e-6, 0.0, 0.0, tuple(widths), tuple(lengths))
+    width, length = sizes[device]
+    mobility = 10e-6 * width * 0.005 / math.sqrt(width * length)
+    expected = math.sqrt((10e-6 * 0.004) ** 2 + (5e-6 * 0.002) ** 2 + mobility ** 2) / 20e-6
+    assert readchecks.hand_sigma("sg13g2", sizes, sensitivity) == pytest.approx(expected)
+    # the same sensitivities give none of these terms on SKY130, which leaves them out
+    assert readchecks.hand_sigma("sky130", sizes, sensitivity) == 0.0
+
+
+def test_hand_sigma_unknown_kit_fails():
+    with pytest.raises(CheckError, match="nokit"):
+        readchecks.hand_sigma("nokit", ((0.3, 1.0), (0.2, 0.2)), Sensitivity(1e-6, 1e-6, 1e-6))
+
+
 # ---- Against ngspice at one point ------------------------------------------
 
 def test_stack_sigma(record, candidate, tmp_path):
