@@ -14,7 +14,8 @@ datasheet (section 1) on sg13_lv_nmos and sg13_lv_pmos at 1.20 V. replica_8t
 is the same cell with QB tied to VSS. The netlists, the benches and the
 layouts are generated from ``sizing/sg13g2.toml`` by ``cells/generate.py``
 and ``python -m temsa.layout --kit sg13g2``, which writes the three GDS files
-to ``build/gds/sg13g2``.
+to ``build/gds/sg13g2``. The record was written by the refine engine (seed
+130), as the document Sizing refinement on SG13G2 describes.
 
 2. Ports
 ========
@@ -88,7 +89,8 @@ the edge and to pSD.k's area, and the pull-ups' pSD and the n-well reach the
 top edge and merge with the mirrored row's.
 
 The table gives the outline of both cells at the hand start point of the
-sizing record and what sets it.
+sizing record (M7 0.60/1.00, M8 0.30/0.13) and what sets it, from the first
+drawing (commit 2cc9be1).
 
 ========= ======== ====================================================
 dimension size, um set by
@@ -108,7 +110,10 @@ area      15.84    -
 The core's height is the substrate tap with its pSD and pSD.j to the n
 gates, the n row, the Q strap, the QB strap 0.48 um above it, the p row, and
 M1.b with the VDDC rail above the pull-up columns. A longer M7 adds its
-length to the height, as long as the read column sets it.
+length to the height, as long as the read column sets it. With the engine's
+record (M7 0.30/1.59, M8 0.18/0.26) the cells measure 4.885 um by 3.93 um
+(19.20 um2) and the stack 4.885 um by 15.72 um, in the sign-off run of
+section 5.
 
 3.3 Read bitline shield
 -----------------------
@@ -129,9 +134,11 @@ the sidewall and via-stack fringe from RBL to the tail. That bar needs M7 at
 least about 0.43 um long, and the generator leaves it out of a shorter M7.
 
 The coupling of RBL to the other nets of one extracted bitcell_8t is listed
-below. The first column is the first drawing with the strip alone (commit
-60c7b37), the second the cell as drawn (commit 8a6d6ab). Both are from
-``signoff run signoff/cim_column_sg13g2.toml``, pex check.
+below, at the hand start point. The first column is the first drawing with
+the strip alone (commit 52be110), the second the cell as drawn (commit
+2cc9be1). Both are from ``signoff run signoff/cim_column_sg13g2.toml``, pex
+check. With the engine's record the extraction of section 5 again reports no
+coupling of RBL to RWL or to the tail.
 
 ========= ============== ==============
 net       strip only, aF as drawn, aF
@@ -158,21 +165,61 @@ VSS.
 ---------
 
 bitcell_stack is one column of four rows: bitcell_8t, bitcell_8t mirrored,
-replica_8t and replica_8t mirrored, on the cell pitch (4.88 by 12.98 um). It
+replica_8t and replica_8t mirrored, on the cell pitch (4.885 by 15.72 um with
+the engine's record). It
 places the two cells as instances, drawn in the stack's own layout, and
 labels WBL, WBLB, RBL, VDDC and VSS once and WWL0 to WWL3 and RWL0 to RWL3
 on their rows. It is listed for sign-off to check the abutment of the rows.
 
-4. Sign-off
+4. Sizing
+=========
+
+The table gives the drawn sizes of the engine's record.
+
+====== ====== ========= ==========================
+device type   W / L, um function
+====== ====== ========= ==========================
+M1, M3 nfet   0.31/0.13 pull-down
+M2, M4 pfet   0.16/0.13 pull-up
+M5, M6 nfet   0.15/0.13 write access
+M7     nfet   0.30/1.59 read pull-down
+M8     nfet   0.18/0.26 read access switch
+====== ====== ========= ==========================
+
+The VDD_cim ratio is 0.980, so VDD_cim is 1.176 V at 1.20 V, and the
+detector swing is 0.25 vdd. The read stack carries 19.7 uA at tt, 15.2 uA at
+ss_cold, 19.9 uA at ff_hot and 12.3 uA at fs_hot (schematic, DC with RBL at
+vdd, from the engine's run). Three of the engine's read-port budgets are
+missed on the schematic (largest step, read-port mismatch and the guard of
+the dip of Q), as the refinement document lists.
+
+5. Sign-off
 ===========
 
 The figures below are from ``make cells layout`` and ``signoff run
-signoff/cim_column_sg13g2.toml -j 3`` on commit 8a6d6ab, with the hand start
-point of the sizing record. The drc, lvs and pex checks pass for all three
-cells. The extracted wiring is 6.73 fF in bitcell_8t, 6.47 fF in replica_8t
-and 25.18 fF in bitcell_stack.
+signoff/cim_column_sg13g2.toml -j 3`` on the tree of the commit that took
+the SG13G2 cell rows off ``signoff/pending``, with the engine's record. The
+drc, lvs and pex checks pass for all three cells. The extracted wiring is
+6.91 fF in bitcell_8t, 6.71 fF in replica_8t and 26.03 fF in bitcell_stack.
 
-The spec rows on the extracted cells are given per corner.
+================= ======== ======== ======== ======== ======== ============
+row               tt       ss_cold  ff_hot   sf_cold  fs_hot   bound
+================= ======== ======== ======== ======== ======== ============
+hold_snm, mV      477.60   476.37   448.44   456.33   394.46   at least 120
+hold_snm_vs_6t,   251.30   240.03   263.20   209.99   239.51   at least 0
+mV
+write_margin, mV  408.47   300.97   522.58   270.57   440.49   at least 200
+zero_row_sharing, 0.0142   0.0111   0.4667   0.0113   0.3138   -4 to 4
+mV
+tracking_error,   -0.0099  -0.0187  -0.0051  -0.0111  -0.0134  -0.1 to 0.1
+step
+dip_of_q, mV      92.95    88.83    130.50   109.49   78.05    at least 0
+================= ======== ======== ======== ======== ======== ============
+
+Every row is met at every corner. The area is signoff's stretch row
+cell_area, 19.19805 um2. The earlier run at the hand start point of the
+record (commit 2cc9be1, 15.84 um2, wiring 6.73, 6.47 and 25.18 fF) gave the
+figures below.
 
 ================= ======== ======== ======== ======== ======== ============
 row               tt       ss_cold  ff_hot   sf_cold  fs_hot   bound
@@ -188,5 +235,59 @@ step
 dip_of_q, mV      48.88    61.04    63.10    71.07    42.26    at least 0
 ================= ======== ======== ======== ======== ======== ============
 
-The run's verdict is FAIL only because the pending rows of these six spec
-rows no longer match a failure.
+That run's verdict was FAIL only because the pending rows of these six spec
+rows no longer matched a failure.
+
+6. Read port on whole cells
+===========================
+
+The read port was run on the schematic by ``python -m temsa.readruns --kit
+sg13g2`` (through ``make doc``, output in ``doc/readport_sg13g2.txt``) on the
+tree of the commit that brought in the engine's record, with the benches of
+section 7 of the SKY130 8T bitcell datasheet.
+
+======== ========= ======= ======== ========= ========= ========
+corner   window ps step mV matched  tied gate least Q V dip mV
+======== ========= ======= ======== ========= ========= ========
+tt       221       76.4    -0.015   +1.39     0.854     28
+ss_cold  252       65.7    -0.032   +1.57     0.801     33
+ff_hot   243       77.8    -0.006   +1.16     0.934     63
+sf_cold  220       69.3    -0.017   +1.12     0.820     62
+fs_hot   323       57.6    -0.022   +1.80     0.736     10
+======== ========= ======= ======== ========= ========= ========
+
+The matched replica tracks the array cell within 0.04 step at every corner.
+A replica with M7's gate tied to VDDC leads by 1.1 to 1.8 steps, less than on
+SKY130 because Q dips less with the shorter and narrower M7. The dip of Q
+clears its bound on the schematic at every corner, by 10 mV at fs_hot.
+
+1,000 read stacks at ss_cold on the mismatch sections gave a sigma of
+1.982 % of the mean current (15.18 uA), with a sampling error of 2.2 %, which
+is 0.204 step at k = 7 against the budget of 0.2. The hand sum of the
+threshold, size and mobility terms of the kit's model gives 2.047 %, and the
+samples lie 3 % under it.
+
+The narrow read pull-down fault (array M7 0.15 um wide, replica 0.30 um) was
+worked out by hand and run at every corner with the whole-cell bench.
+
+======== ======= ============= ============= ============
+corner   step mV half width mV DC share mV   fault run mV
+======== ======= ============= ============= ============
+tt       76.4    38.2          43.6          52.9
+ss_cold  65.7    32.8          35.9          42.7
+ff_hot   77.8    38.9          46.3          57.5
+sf_cold  69.3    34.7          38.7          45.2
+fs_hot   57.6    28.8          34.6          43.5
+======== ======= ============= ============= ============
+
+As on SKY130, the step does not fall below 40 mV at any corner (least
+42.7 mV at ss_cold), because the narrow M7 pulls Q down less. The hand
+estimates from the width and from the DC current share both lie under
+40 mV at most corners, so the fault needs the whole-cell run, not the hand
+figure.
+
+The held comparator inputs (R12 of the review table, same bench as on
+SKY130 with the kit's switches of 1.0/0.15 um and 20 fF held per side) move
+by 135 to 174 uV from the opening of the switches to a clock 100 ps later,
+against 1 mV. The drifts read from the waves and by ngspice meas agree within
+5 uV.
