@@ -6,6 +6,8 @@ import re
 import klayout.db as db
 import pytest
 
+import gds_probe
+
 from temsa.kits import KitError
 from temsa.layout import bitcell_8t, build_kit
 from temsa.layout.sky130 import ENDCAP, LAYERS
@@ -29,30 +31,13 @@ def _labels(layout, top):
 
 def _label(layout, top, metal, text):
     """The one label of a net on a metal, as a point in um."""
-    index = layout.layer(*LAYERS[f"{metal}.label"])
-    points = [shape.dtext.position() for shape in top.shapes(index).each()
-              if shape.is_text() and shape.text_string == text]
-    assert len(points) == 1, f"{text} has {len(points)} labels on {metal}"
-    return points[0]
+    return gds_probe.label(layout, top, LAYERS[f"{metal}.label"], text)
 
 
 def _nets(layout, top):
     """Connectivity of the wiring from li to met3, named by the metal labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in WIRING}
-    for name in WIRING:
-        l2n.connect(layers[name])
-    for low, cut, high in zip(WIRING[::2], WIRING[1::2], WIRING[2::2]):
-        l2n.connect(layers[low], layers[cut])
-        l2n.connect(layers[cut], layers[high])
-    for metal in ("met1", "met2", "met3"):
-        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label"))
-    l2n.extract_netlist()
-
-    def net(metal, point):
-        found = l2n.probe_net(layers[metal], point)
-        return found.expanded_name() if found else None
-    return net
+    return gds_probe.nets(layout, top, LAYERS, WIRING,
+                          {metal: f"{metal}.label" for metal in ("met1", "met2", "met3")})
 
 
 def _met3_edge_to_edge(layout, top, x):

@@ -6,6 +6,8 @@ import re
 import klayout.db as db
 import pytest
 
+import gds_probe
+
 from temsa.kits import KitError
 from temsa.layout import bitcell_sg13g2, build_kit
 from temsa.layout.sg13g2 import LAYERS
@@ -37,30 +39,12 @@ def _labels(layout, top):
 
 
 def _label(layout, top, metal, text):
-    index = layout.layer(*LAYERS[f"{metal}.text"])
-    points = [shape.dtext.position() for shape in top.shapes(index).each()
-              if shape.is_text() and shape.text_string == text]
-    assert len(points) == 1, f"{text} has {len(points)} labels on {metal}"
-    return points[0]
+    return gds_probe.label(layout, top, LAYERS[f"{metal}.text"], text)
 
 
 def _nets(layout, top):
     """Connectivity from Metal1 to Metal4, named by the top cell's labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in WIRING}
-    for name in WIRING:
-        l2n.connect(layers[name])
-    for low, cut, high in zip(WIRING[::2], WIRING[1::2], WIRING[2::2]):
-        l2n.connect(layers[low], layers[cut])
-        l2n.connect(layers[cut], layers[high])
-    for metal in METALS:
-        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.text"]), f"{metal}.text"))
-    l2n.extract_netlist()
-
-    def net(metal, point):
-        found = l2n.probe_net(layers[metal], point)
-        return found.expanded_name() if found else None
-    return net
+    return gds_probe.nets(layout, top, LAYERS, WIRING, {metal: f"{metal}.text" for metal in METALS})
 
 
 def _record(folder, changes, name="changed.toml"):
