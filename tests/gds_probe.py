@@ -4,6 +4,13 @@
 import klayout.db as db
 
 
+def read(path):
+    """(layout, top cell) of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
 def label(layout, top, layer, text):
     """The one label text on the GDS layer (layer, datatype), as a point in um."""
     index = layout.layer(*layer)

@@ -59,16 +59,10 @@ def _read_port(folder, m7, m8):
     return path
 
 
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 @pytest.fixture(scope="module")
 def kit_cells(tmp_path_factory):
     paths = build_kit("sky130", tmp_path_factory.mktemp("gds"))
-    return {path.stem: _read(path) for path in paths}
+    return {path.stem: gds_probe.read(path) for path in paths}
 
 
 def test_kit_writes_every_cell(kit_cells):
@@ -138,7 +132,7 @@ def test_read_port_range(tmp_path):
         record = bitcell_8t.load(_read_port(tmp_path, m7, m8))
         assert [(record.devices[name].w, record.devices[name].l) for name in ("M7", "M8")] == [m7, m8]
         path = bitcell_8t.build(tmp_path / f"gds_{m7[1]}_{m8[0]}", record=record)
-        layout, top = _read(path)
+        layout, top = gds_probe.read(path)
         assert set(NETS) <= _labels(layout, top)
 
         # no track widens the cell past its diffusion and the read gates' ends

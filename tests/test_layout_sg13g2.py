@@ -20,12 +20,6 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 WIRING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 def _labels(layout, top):
     """{text: metal} of the top cell's labels that lie on drawn metal."""
     found = {}
@@ -62,7 +56,7 @@ def _record(folder, changes, name="changed.toml"):
 @pytest.fixture(scope="module")
 def kit_cells(tmp_path_factory):
     paths = build_kit("sg13g2", tmp_path_factory.mktemp("gds"))
-    return {path.stem: _read(path) for path in paths}
+    return {path.stem: gds_probe.read(path) for path in paths}
 
 
 def test_kit_writes_every_cell(kit_cells):
@@ -125,7 +119,7 @@ def test_sizes_within_range(tmp_path, changes):
     for canvas in cells.values():
         path = tmp_path / f"{canvas.cell.name}.gds"
         canvas.write(path)
-        assert {"Q", *PORTS} <= set(_labels(*_read(path)))
+        assert {"Q", *PORTS} <= set(_labels(*gds_probe.read(path)))
 
 
 def test_longer_m7_raises_the_cell(tmp_path):
