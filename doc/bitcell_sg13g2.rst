@@ -291,3 +291,26 @@ SKY130 with the kit's switches of 1.0/0.15 um and 20 fF held per side) move
 by 135 to 174 uV from the opening of the switches to a clock 100 ps later,
 against 1 mV. The drifts read from the waves and by ngspice meas agree within
 5 uV.
+
+7. Bench time
+=============
+
+Each bench runs once per corner and loads the models once. The times below
+are wall-clock seconds of the extracted decks of the sign-off run of section
+5, each run again alone three times with the kit's start-up file, one ngspice
+process with one thread per run, and the median taken. They were run right
+after the engine benchmark, with no other job on the machine.
+
+======== ======= =======
+corner   short   sharing
+======== ======= =======
+tt       0.88    6.83
+ss_cold  0.89    6.94
+ff_hot   0.92    7.54
+sf_cold  0.93    7.02
+fs_hot   0.86    7.15
+======== ======= =======
+
+The PSP models of SG13G2 load in about 0.1 s, against 3.5 to 6 s for SKY130's,
+but each device takes longer to evaluate, so the sharing bench with its 34
+cells takes about 1.7 times as long as on SKY130.

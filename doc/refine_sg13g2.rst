@@ -97,3 +97,59 @@ alone has a width sigma of 2.2 %. The first-order bounds hold M8 to three
 minimum widths and two minimum lengths, so the mismatch budget can only be
 met by widening M8 past the box or by a larger M7, and a larger M7 deepens
 the dip of Q and slows the read against the step band.
+
+Two more runs from the refined record (``--seed 131`` and ``--seed 132``,
+3 cores each, written to scratch records) scored 126 and 124 candidates and
+both ended at the same candidate, with the read-port mismatch at 0.219 and
+0.208 step on their own mismatch seeds. The record of the seed 130 run was
+kept, and the three misses stay open in ``signoff/pending`` (temsa:sizing:refine)
+with the SKY130 ones.
+
+3. Sign-off on the drawn cells
+==============================
+
+The netlists, benches and layouts were rebuilt from the record (``make cells
+layout``) and ``signoff run signoff/cim_column_sg13g2.toml`` passes drc, lvs
+and pex for bitcell_8t, replica_8t and bitcell_stack. Every cell row is met
+at all five corners on the extracted netlists (SG13G2 8T bitcell datasheet,
+section 5): hold_snm 394.46 mV at fs_hot, hold_snm_vs_6t 209.99 mV at
+sf_cold, write_margin 270.57 mV at sf_cold, zero_row_sharing 0.47 mV at
+ff_hot, tracking_error -0.019 step at ss_cold and dip_of_q 78.05 mV at
+fs_hot.
+
+4. Checks against a second method
+=================================
+
+The checks of the SKY130 document (section 4) run on SG13G2 through
+``python -m temsa.readruns --kit sg13g2``. The read-stack sigma of 1,000
+samples (1.982 %) lies 3 % under the hand sum of 2.047 %, which on SG13G2
+adds the kit's size and mobility mismatch to the threshold term. The line
+figures of the engine at tt agree with a rerun read by ngspice meas to the
+last digit printed. The hold SNM of the 8T at VDD_cim, the 6T read SNM and the
+6T write margin at tt are compared with Seevinck's circuit and the write
+ladder in ``tests/test_checks_sg13g2.py``. On the committed record they gave
+477.60 against 477.75 mV, 226.30 against 226.50 mV and 410.05 against
+411.05 mV (a run of the same checks outside pytest), and 398.78 against
+398.64 mV, 260.53 against 260.70 mV and 344.93 against 345.93 mV on the hand
+start point.
+
+5. Benchmark
+============
+
+``temsa size --kit sg13g2 --benchmark 12`` scored twelve candidates around
+the record at the five corners and on the mismatch samples, on 7 cores,
+first on the persistent engine and then with a fresh ``ngspice -b`` process
+per corner, per mismatch half and per candidate. It was run once, alone on
+the machine, on the tree of the commit that added this section.
+
+============ ======== ======================
+engine       seconds  evaluations per minute
+============ ======== ======================
+persistent   82.3     8.8
+fresh        110.8    6.5
+============ ======== ======================
+
+The persistent engine made 1.35 times as many evaluations per minute, less
+than the 1.80 on SKY130, because the SG13G2 models load in about 0.1 s
+against 3.5 to 6 s. The figures of both engines agreed to 0.001 mV and the
+read-stack sigma to 0.0001 % of the mean.
