@@ -4,7 +4,7 @@
 PYTHON ?= python3
 KITS        := sky130 sg13g2
 LAYOUT_KITS := sky130 sg13g2
-TABLE_KITS  := sky130
+TABLE_KITS  := sky130 sg13g2
 
 # one thread per ngspice run
 export OMP_NUM_THREADS = 1

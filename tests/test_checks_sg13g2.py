@@ -41,3 +41,23 @@ def test_write_margin_6t(record, cells, tmp_path):
     _, six = cells
     result = checks.check_write_margin(record, PROCESS, TEMP, six, tmp_path)
     assert result.measured == six.write_margin > 0.1
+
+
+def test_leakage_8t(record, cells, tmp_path):
+    eight, _ = cells
+    result = checks.check_leakage(record, PROCESS, TEMP, eight, tmp_path)
+    assert result.measured == eight.leakage_power > 0
+
+
+def test_access_time_6t(cells):
+    _, six = cells
+    assert 0.8 < checks.check_access_time(six).ratio < 1.2
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "As on SKY130, M7's channel charge pulls Q down when RWL rises and the read current builds "
+    "up slowly. At 1.176 V, tt, 27 C and 40 fF the drop takes 344 ps against 205 ps from the DC "
+    "read current."))
+def test_access_time_8t(cells):
+    eight, _ = cells
+    checks.check_access_time(eight)

@@ -2,13 +2,14 @@
 
 TEMSA (Two-kit Equal-Margin Sizing Assistant) is a Python package that sizes decoupled-read SRAM cells, following the method of Comparative BTI Reliability Analysis of SRAM Cell Designs in Nano-Scale CMOS Technology (Section III). The 6T cell is judged at nominal supply, and the 8T and 10T core supplies are lowered until their hold SNM equals the 6T read SNM. The sizing is proven on a compute-in-memory column of sixteen 8T cells, laid out and signed off on SKY130 and, later, on SG13G2.
 
-The first blocks, the 8T bitcell and its timing replica, are built for each kit from its sizing record (sizing/sky130.toml, sizing/sg13g2.toml) into netlists, benches and layouts, together with a four-row stack that shows how the two cells abut in a column. The SG13G2 layouts place the kit's SG13_dev PCells. The first-order sizing and the sizing refinement run on both kits by the same commands, and the Table I comparison on SKY130:
+The first blocks, the 8T bitcell and its timing replica, are built for each kit from its sizing record (sizing/sky130.toml, sizing/sg13g2.toml) into netlists, benches and layouts, together with a four-row stack that shows how the two cells abut in a column. The SG13G2 layouts place the kit's SG13_dev PCells. The first-order sizing, the sizing refinement and the Table I comparison run on both kits by the same commands:
 
     temsa first-order --kit sky130
     temsa size --kit sky130
     temsa first-order --kit sg13g2
     temsa size --kit sg13g2
     temsa table1 --kit sky130
+    temsa table1 --kit sg13g2
 
 `temsa size` writes the sizing record; each committed record was written by it with seed 130, as the documents Sizing refinement on SKY130 and Sizing refinement on SG13G2 in doc/ describe. It scores the read port on a bench of whole cells (eight bitcell_8t against eight replica_8t) and on mismatch samples of the read stack. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation, and `python -m temsa.readruns --kit sky130` repeats the read-port runs of the record for the datasheet.
 
