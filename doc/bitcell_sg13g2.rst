@@ -217,7 +217,9 @@ dip_of_q, mV      92.95    88.83    130.50   109.49   78.05    at least 0
 ================= ======== ======== ======== ======== ======== ============
 
 Every row is met at every corner. The area is signoff's stretch row
-cell_area, 19.19805 um2. The earlier run at the hand start point of the
+cell_area, 19.19805 um2. The fault low_vdd_cim, whose SG13G2 patch lowers the
+record's ratio to 0.40, was caught by hold_snm_vs_6t at -81.56 mV at sf_cold
+in a later run of the same configuration. The earlier run at the hand start point of the
 record (commit 2cc9be1, 15.84 um2, wiring 6.73, 6.47 and 25.18 fF) gave the
 figures below.
 
