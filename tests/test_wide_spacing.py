@@ -81,6 +81,14 @@ def test_metal1_text_has_no_run(layers, tmp_path):
     assert "0.310 um wide" in violation.text and "run" not in violation.text
 
 
+@pytest.mark.parametrize("reverse", (False, True))
+def test_gap_under_both_tiers(reverse, layers, tmp_path, monkeypatch):
+    tiers = wide_spacing.TIERS["Metal3"]
+    monkeypatch.setitem(wide_spacing.TIERS, "Metal3", tiers[::-1] if reverse else tiers)
+    violation, = _check(generate.metal3_ten_and_wide_under(tmp_path, layers))
+    assert "spacing 0.200 um, required 0.600 um" in violation.text
+
+
 @pytest.mark.parametrize("near_first", (True, False))
 def test_least_spacing_of_a_gap(near_first, layers, tmp_path):
     violation, = _check(generate.metal3_stepped_gap(tmp_path, layers, near_first))

@@ -1,22 +1,6 @@
 # ----------------------------------------------------------------------------
 # wide_spacing.py   spacing beside wide lines on SG13G2 metals
 # ----------------------------------------------------------------------------
-#
-# A line is wide where the merged metal stays after an opening by half the
-# width limit (sized in by half, then out again). A line of exactly the limit
-# vanishes in the opening, so only a line wider than the limit counts, and the
-# width is always that of the part of the shape beside the gap.
-#
-# The spacing is measured from the outer edges of the wide parts to every
-# outer edge of the same metal, notches included, and a gap of exactly the
-# required spacing passes. No shielding is applied, so a line seen past a
-# nearer one within the spacing is reported as well.
-#
-# The run of a gap is the length along the wide edge over which the two edges
-# face each other closer than the spacing, from the projection of the facing
-# parts. A run of exactly the limit does not call for the wider spacing.
-# Metal1 names no run, so its gaps are measured in every direction, corner to
-# corner included.
 import math
 from dataclasses import dataclass
 
@@ -55,7 +39,13 @@ def _units(layout, value, name):
 
 
 def _wide(metal, width):
-    """Parts of the merged metal wider than width (database units, even)."""
+    """Parts of the merged metal wider than width (database units, even).
+
+    The metal is sized in by half the width and out again. A line of exactly
+    the width vanishes on the way in, so only a line wider than the limit
+    counts, and the width is always that of the part beside the gap rather
+    than of the whole shape.
+    """
     half = width // 2
     return metal.sized(-half).sized(half)
 
@@ -73,11 +63,12 @@ def _width(wide, edge):
     The strip over the edge is cut at every corner of the wide part, so a
     wider stretch beside a narrower one does not hide it.
     """
-    if not ((edge.dy() == 0) or (edge.dx() == 0)):
+    wide = wide.interacting(db.Edges([edge]))
+    if not (edge.dy() == 0 or edge.dx() == 0):
         return _depth(wide, edge, wide.bbox())
     frame = wide.bbox()
     span = edge.bbox()
-    horizontal = (edge.dy() == 0)
+    horizontal = edge.dy() == 0
     low, high = (span.left, span.right) if horizontal else (span.bottom, span.top)
     cuts = {low, high}
     for polygon in wide.each():
@@ -99,7 +90,13 @@ def _width(wide, edge):
 
 
 def _run(edges):
-    """Length along the longest edge covered by the projections of all edges."""
+    """Length along the longest edge covered by the projections of all edges.
+
+    The edges are the parts of the wide edges that face the other line closer
+    than the spacing, so the run is the length over which the two lines face
+    each other within the spacing. A jog in the other line splits its edge
+    but not the run.
+    """
     reference = max(edges, key=lambda edge: edge.length())
     if reference.length() == 0:
         return 0.0
@@ -167,20 +164,25 @@ def _check_tier(layout, name, metal, tier):
     if width % 2:
         raise RuleError(f"{name} width limit {tier.width} um is an odd number of database units")
     space = _units(layout, tier.space, f"{name} spacing")
+    run_limit = None if tier.run is None else _units(layout, tier.run, f"{name} run limit")
     wide = _wide(metal, width)
     if wide.is_empty():
         return []
 
-    # Facing edges closer than the spacing
+    # The check reports distances under the spacing, so a gap of exactly the
+    # spacing passes. The other edges are every outer edge of the metal, so
+    # notches count, and no shielding is applied, so a line seen past a nearer
+    # one is reported as well. Metal1 names no run, so its gaps are measured
+    # in every direction, corner to corner included.
     wide_edges = wide.edges() & metal.edges()
-    metric = db.Metrics.Euclidian if tier.run is None else db.Metrics.Projection
+    metric = db.Metrics.Euclidian if run_limit is None else db.Metrics.Projection
     pairs = list(wide_edges.separation_check(metal.edges(), space, False, metric).each())
 
     # One report per gap
     violations = []
-    for gap in _gaps(pairs, tier.run is not None):
-        run = _run([pair.first for pair in gap]) * layout.dbu
-        if tier.run is not None and run <= tier.run + 0.5 * layout.dbu:
+    for gap in _gaps(pairs, run_limit is not None):
+        run = _run([pair.first for pair in gap])
+        if run_limit is not None and run <= run_limit:
             continue
         spacing = min(pair.distance() for pair in gap) * layout.dbu
         beside = min(_width(wide, pair.first) for pair in gap) * layout.dbu
@@ -189,9 +191,9 @@ def _check_tier(layout, name, metal, tier):
             box += pair.bbox()
         text = (f"{name} spacing {spacing:.3f} um, required {tier.space:.3f} um "
                 f"beside a line {beside:.3f} um wide (limit {tier.width:.2f} um)")
-        if tier.run is not None:
-            text += f" over a run of {run:.3f} um (limit {tier.run:.2f} um)"
-        violations.append(Violation(RULE, box_um(layout, box), text))
+        if run_limit is not None:
+            text += f" over a run of {run * layout.dbu:.3f} um (limit {tier.run:.2f} um)"
+        violations.append((box, Violation(RULE, box_um(layout, box), text)))
     return violations
 
 
@@ -205,8 +207,15 @@ def check(layout, cell, layers):
     if all(metal.is_empty() for metal in metals.values()):
         raise RuleError(f"cell {cell.name} has no shapes on {', '.join(LAYERS)}")
 
+    # Tiers are taken widest spacing first. A gap under both spacings is
+    # reported once, by the wider one, unless the narrower tier's gap reaches
+    # past it.
     violations = []
     for name in LAYERS:
-        for tier in TIERS[name]:
-            violations += _check_tier(layout, name, metals[name], tier)
+        reported = []
+        for tier in sorted(TIERS[name], key=lambda tier: -tier.space):
+            for box, violation in _check_tier(layout, name, metals[name], tier):
+                if not any(box.inside(earlier) for earlier in reported):
+                    reported.append(box)
+                    violations.append(violation)
     return violations

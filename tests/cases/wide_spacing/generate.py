@@ -182,6 +182,12 @@ def metal3_ten_under(folder, layers):
     return _lines(folder, "metal3_ten_under", layers, "Metal3", width=10.01, run=10.01, spacing=0.59)
 
 
+@case(fails=True)
+def metal3_ten_and_wide_under(folder, layers):
+    # Under both spacings, reported once against 0.6 um
+    return _lines(folder, "metal3_ten_and_wide_under", layers, "Metal3", width=12.0, run=12.0, spacing=0.2)
+
+
 @case(fails=False)
 def metal3_ten_exact(folder, layers):
     return _lines(folder, "metal3_ten_exact", layers, "Metal3", width=10.01, run=10.01, spacing=0.6)
