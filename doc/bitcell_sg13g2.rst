@@ -111,9 +111,11 @@ The core's height is the substrate tap with its pSD and pSD.j to the n
 gates, the n row, the Q strap, the QB strap 0.48 um above it, the p row, and
 M1.b with the VDDC rail above the pull-up columns. A longer M7 adds its
 length to the height, as long as the read column sets it. With the engine's
-record (M7 0.30/1.59, M8 0.18/0.26) the cells measure 4.885 um by 3.93 um
-(19.20 um2) and the stack 4.885 um by 15.72 um, in the sign-off run of
-section 5.
+record (M7 0.30/1.59, M8 0.18/0.26) the cells measure 4.885 um by 3.97 um
+(19.39 um2) and the stack 4.885 um by 15.88 um, in the sign-off run of
+section 5. Metal1 keeps 0.22 um, not M1.b's 0.18 um, from the VDDC rail,
+because two mirrored rows join their half rails into a 0.40 um line, beside
+which the project's wide-line spacing check asks 0.22 um.
 
 3.3 Read bitline shield
 -----------------------
@@ -165,7 +167,7 @@ VSS.
 ---------
 
 bitcell_stack is one column of four rows: bitcell_8t, bitcell_8t mirrored,
-replica_8t and replica_8t mirrored, on the cell pitch (4.885 by 15.72 um with
+replica_8t and replica_8t mirrored, on the cell pitch (4.885 by 15.88 um with
 the engine's record). It
 places the two cells as instances, drawn in the stack's own layout, and
 labels WBL, WBLB, RBL, VDDC and VSS once and WWL0 to WWL3 and RWL0 to RWL3
@@ -197,10 +199,10 @@ the dip of Q), as the refinement document lists.
 ===========
 
 The figures below are from ``make cells layout`` and ``signoff run
-signoff/cim_column_sg13g2.toml -j 3`` on the tree of the commit that took
-the SG13G2 cell rows off ``signoff/pending``, with the engine's record. The
-drc, lvs and pex checks pass for all three cells. The extracted wiring is
-6.91 fF in bitcell_8t, 6.71 fF in replica_8t and 26.03 fF in bitcell_stack.
+signoff/cim_column_sg13g2.toml -j 4`` on the tree of the commit that moved
+Metal1 0.22 um from the VDDC rail, with the engine's record. The drc, lvs and
+pex checks pass for all three cells. The extracted wiring is 6.91 fF in
+bitcell_8t, 6.70 fF in replica_8t and 26.00 fF in bitcell_stack.
 
 ================= ======== ======== ======== ======== ======== ============
 row               tt       ss_cold  ff_hot   sf_cold  fs_hot   bound
@@ -208,18 +210,19 @@ row               tt       ss_cold  ff_hot   sf_cold  fs_hot   bound
 hold_snm, mV      477.60   476.37   448.44   456.33   394.46   at least 120
 hold_snm_vs_6t,   251.30   240.03   263.20   209.99   239.51   at least 0
 mV
-write_margin, mV  408.47   300.97   522.58   270.57   440.49   at least 200
-zero_row_sharing, 0.0142   0.0111   0.4667   0.0113   0.3138   -4 to 4
+write_margin, mV  408.39   301.39   522.58   270.41   440.49   at least 200
+zero_row_sharing, 0.0143   0.0111   0.4679   0.0114   0.3147   -4 to 4
 mV
-tracking_error,   -0.0099  -0.0187  -0.0051  -0.0111  -0.0134  -0.1 to 0.1
+tracking_error,   -0.0100  -0.0187  -0.0051  -0.0111  -0.0134  -0.1 to 0.1
 step
-dip_of_q, mV      92.95    88.83    130.50   109.49   78.05    at least 0
+dip_of_q, mV      92.94    88.82    130.49   109.48   78.04    at least 0
 ================= ======== ======== ======== ======== ======== ============
 
 Every row is met at every corner. The area is signoff's stretch row
-cell_area, 19.19805 um2. The fault low_vdd_cim, whose SG13G2 patch lowers the
+cell_area, 19.39345 um2. The fault low_vdd_cim, whose SG13G2 patch lowers the
 record's ratio to 0.40, was caught by hold_snm_vs_6t at -81.56 mV at sf_cold
-in a later run of the same configuration. The earlier run at the hand start point of the
+in the same run. The cells with Metal1 0.18 um from the rail (19.198 um2)
+gave the same rows within 0.2 mV. The earlier run at the hand start point of the
 record (commit 2cc9be1, 15.84 um2, wiring 6.73, 6.47 and 25.18 fF) gave the
 figures below.
 
@@ -299,7 +302,8 @@ against 1 mV. The drifts read from the waves and by ngspice meas agree within
 
 Each bench runs once per corner and loads the models once. The times below
 are wall-clock seconds of the extracted decks of the sign-off run of section
-5, each run again alone three times with the kit's start-up file, one ngspice
+5 before the rail spacing was widened, each run again alone three times with
+the kit's start-up file, one ngspice
 process with one thread per run, and the median taken. They were run right
 after the engine benchmark, with no other job on the machine.
 

@@ -113,8 +113,8 @@ layout``) and ``signoff run signoff/cim_column_sg13g2.toml`` passes drc, lvs
 and pex for bitcell_8t, replica_8t and bitcell_stack. Every cell row is met
 at all five corners on the extracted netlists (SG13G2 8T bitcell datasheet,
 section 5): hold_snm 394.46 mV at fs_hot, hold_snm_vs_6t 209.99 mV at
-sf_cold, write_margin 270.57 mV at sf_cold, zero_row_sharing 0.47 mV at
-ff_hot, tracking_error -0.019 step at ss_cold and dip_of_q 78.05 mV at
+sf_cold, write_margin 270.41 mV at sf_cold, zero_row_sharing 0.47 mV at
+ff_hot, tracking_error -0.019 step at ss_cold and dip_of_q 78.04 mV at
 fs_hot.
 
 4. Checks against a second method

@@ -187,10 +187,6 @@ def test_width_limit_off_the_grid(layers, tmp_path):
 
 
 # ---- The kit's built cells -------------------------------------------------
-STACK_MISS = ("where two rows meet, the shared VDDC rail is 0.40 um wide and a Metal1 pad of "
-              "each row lies 0.18 um from it over 0.455 um, under the 0.22 um that Metal1 needs "
-              "beside lines wider than 0.3 um at any run")
-
 
 @pytest.fixture(scope="module")
 def kit_cells(tmp_path_factory):
@@ -200,7 +196,7 @@ def kit_cells(tmp_path_factory):
 @pytest.mark.parametrize("name", [
     "bitcell_8t",
     "replica_8t",
-    pytest.param("bitcell_stack", marks=pytest.mark.xfail(strict=True, reason=STACK_MISS)),
+    "bitcell_stack",
 ])
 def test_kit_cell_passes(name, kit_cells):
     violations = _check(kit_cells[name])

@@ -23,6 +23,9 @@ EDGE_ACTIV = kit.ACTIV_SPACE // 2
 EDGE_POLY  = kit.POLY_SPACE // 2
 EDGE_VIA   = kit.VIA_SPACE // 2
 RAIL       = 200                        # half of a shared Metal1 rail
+# Two mirrored rows join their half rails into a 0.40 um line, beside which
+# Metal1 keeps the project's wide-line spacing of 0.22 um, not M1.b.
+RAIL_SPACE = 220
 EDGE_PAD   = EDGE_VIA + kit.VIA + kit.MET_VIA     # Metal2 pad of an edge via stack
 
 # Rule-derived sizes, nm
@@ -196,8 +199,8 @@ def draw(record, replica=False, layout=None):
     if y_m7 - kit.PC_HALF < y_rwl + kit.PC_HALF + kit.POLY_SPACE:
         raise ValueError("M7's gate contact runs into M8's")
 
-    top = max(p_top + kit.MET1_SPACE + RAIL,
-              y_rbl + kit.VIA_PAD_SHORT + kit.MET1_SPACE + RAIL,
+    top = max(p_top + RAIL_SPACE + RAIL,
+              y_rbl + kit.VIA_PAD_SHORT + RAIL_SPACE + RAIL,
               m7_bottom + m7.activ.width() + EDGE_ACTIV)
     top = kit.up(top)
 
