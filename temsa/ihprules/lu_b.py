@@ -9,11 +9,11 @@ import numpy
 
 from temsa.ihprules import RuleError, Violation, box_um, region
 
-RULE   = "LU.b"
-LAYERS = ("Activ", "pSD", "NWell")
-REACH  = 20.0       # um, greatest distance from N+ Activ to a substrate tie
-MARGIN = 3          # dbu, half width of the band decided point by point
-CHUNK  = 1 << 20    # grid points per distance evaluation
+RULE    = "LU.b"
+LAYERS  = ("Activ", "pSD", "NWell")
+REACH   = 20.0      # um, greatest distance from N+ Activ to a substrate tie
+MARGIN  = 3         # dbu, half width of the band decided point by point
+CHUNK   = 1 << 20   # grid points per distance evaluation
 SAMPLES = 1 << 18   # grid points per part for its reported distance
 
 # The boundary is decided on the database grid with integer arithmetic. A grid
@@ -26,8 +26,8 @@ SAMPLES = 1 << 18   # grid points per part for its reported distance
 # the answer instead. The inner one (the hull of the grid points within
 # REACH - MARGIN) holds only passing points, the outer one (REACH + MARGIN)
 # holds every passing point, because the hull of the grid points of a disc of
-# 20 um lies within 0.3 dbu of its circle and rounding moves an edge by less
-# than 1 dbu. N+ Activ outside the outer growth fails as drawn, and every grid
+# 20 um lies within 0.4 dbu of its circle and rounding a crossing point to the
+# grid moves it by less than 1 dbu. N+ Activ outside the outer growth fails as drawn, and every grid
 # point of N+ Activ between the two growths is measured exactly.
 #
 # The distance given in a violation is the largest of the part's corners, its

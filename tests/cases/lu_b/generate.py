@@ -92,6 +92,15 @@ def long_strip_down(folder):
     return case.write(folder, "long_strip_down")
 
 
+def two_parts(folder):
+    # strips above and below the tie, far ends 20.01 um and 30 um away
+    case = _Case()
+    case.tie(*TIE)
+    case.box("Activ", 0.5, TIE[3] + 1.0, 1.5, TIE[3] + 20.01)
+    case.box("Activ", 0.5, TIE[1] - 30.0, 1.5, TIE[1] - 1.0)
+    return case.write(folder, "two_parts")
+
+
 # ---- Nearest of two ties ---------------------------------------------------
 def _two_ties(folder, name, length, far_first):
     """N+ strip of length um between two ties, 1 um clear of either."""
@@ -169,7 +178,7 @@ def no_nplus(folder):
 
 
 CASES = (reach_inside, reach_exact, reach_past, corner_exact, corner_past,
-         long_strip_up, long_strip_down, two_ties_inside, two_ties_inside_swapped,
+         long_strip_up, long_strip_down, two_parts, two_ties_inside, two_ties_inside_swapped,
          two_ties_past, two_ties_past_swapped, nplus_in_nwell, across_nwell_inside,
          across_nwell_past, no_tie, no_nplus)
 
