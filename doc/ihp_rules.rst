@@ -22,7 +22,31 @@ a violation. A missing GDS, an unreadable GDS, a GDS without the named cell,
 a layer map that is not a layer properties file or lacks a layer, and a
 cell with no metal exit 2.
 
-2. Wide-line spacing
+2. LU.b
+=======
+
+Every part of an N+ diffusion outside an NWell must lie within 20 um of a
+substrate tie. N+ diffusion is Activ outside pSD and outside NWell, and a tie
+is Activ inside pSD and outside NWell. The distance is Euclidean and an NWell
+between the two does not block it. It is decided on the 1 nm database grid:
+a grid point of N+ passes when its squared distance to the nearest tie is at
+most (20 um) squared, so a point at exactly 20.000 um passes and one 1 nm
+farther fails. The ties are grown by the hull of a disc 3 nm inside and 3 nm
+outside 20 um. N+ inside the inner growth passes and N+ outside the outer
+growth fails, and every grid point between the two is measured exactly
+against the tie rectangles, because one growth and one boolean rounded a
+point at 19999.87 nm to the wrong side in a test. Shapes that are not
+Manhattan are refused. Each failing part is reported with its box and its
+largest distance found (from its corners, its points near 20 um and a sample
+grid inside it, so it can read short by up to that grid's pitch).
+
+The cases are drawn by ``tests/cases/lu_b/generate.py``: a strip ending
+19.990, 20.000 and 20.010 um from a tie, a diagonal of exactly 20 um and one
+0.6 nm past, a long strip with one end near a tie, two ties at 19.5 and
+23.5 um from a strip's middle in both drawing orders, N+ inside an NWell, a
+tie across a 10 um NWell at 19 and 21 um, no tie at all and no N+ at all.
+
+3. Wide-line spacing
 ====================
 
 The rules are those of the specification, listed below.
