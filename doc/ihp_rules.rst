@@ -81,3 +81,7 @@ The first run on the SG13G2 cells found four gaps in bitcell_stack: where two
 rows meet, their half rails of VDDC join into a 0.40 um line, and a Metal1 pad
 of each row lay 0.18 um from it. The generator now keeps Metal1 0.22 um from
 the rail, and all three cells pass.
+The fault rail_spacing of the SG13G2 configuration puts that Metal1 back at
+0.18 um, and signoff's faults check ran the wide-line spacing check on the
+rebuilt bitcell_stack and saw it fail, in the sign-off run of the commit
+that added the fault.
