@@ -81,9 +81,10 @@ def bench_lines(kit, timing, cells_text):
     lines.append(".ic " + " ".join(f"v(xa{row}.q)={{vcim}} v(xa{row}.qb)=0"
                                    for row in range(readport.CELLS_PER_LINE)))
     lines += ["", "* ---- Switches and held nodes ----"]
+    switch = kit.geometry(f"{SWITCH[0]:g}", f"{SWITCH[1]:g}")
     for side, line in zip(SIDES, ("rbl", "refbl")):
-        lines += [f"xn{side} {line} sw {side} 0 {kit.nfet} {kit.geometry(f'{SWITCH[0]:g}', f'{SWITCH[1]:g}')}",
-                  f"xp{side} {line} swb {side} vdd {kit.pfet} {kit.geometry(f'{SWITCH[0]:g}', f'{SWITCH[1]:g}')}",
+        lines += [f"xn{side} {line} sw {side} 0 {kit.nfet} {switch}",
+                  f"xp{side} {line} swb {side} vdd {kit.pfet} {switch}",
                   f"c{side} {side} 0 {HELD_LOAD:g}"]
     return lines
 

@@ -17,6 +17,7 @@ DIP_TOLERANCE      = 0.002    # V
 NUDGE              = 0.002    # V, gate step of the sensitivity runs
 SIZE_NUDGE         = 0.01     # relative, size step of the sensitivity runs
 
+
 @dataclass(frozen=True)
 class Sensitivity:
     current: float      # A

@@ -12,12 +12,11 @@ from temsa.first_order import _table
 from temsa.kits import KitError, get_kit
 from temsa.record import ROOT, RecordError, load_kit
 from temsa.refine import (MISMATCH_CORNER, SEED, EvaluationError, RefineError, fresh_spread,
-                          from_record, tracking_run)
+                          from_record, spec_floors, tracking_run)
 from temsa.spice import SpiceError
 from temsa.spicedata import SpiceDataError
 
 SAMPLES        = 1000           # mismatch samples of the datasheet run
-NARROW_LIMIT   = 0.040          # V, the specification's least step
 DEFAULT_FOLDER = ROOT / "build" / "readruns"
 
 
@@ -53,6 +52,7 @@ def design_runs(kit_name, folder, samples=SAMPLES, seed=SEED):
 
     # narrow read pull-down fault: array M7 at the minimum width, replica kept
     narrow = tracking_run(record, candidate, corners, folder / "narrow", narrow=True)
+    least_step = spec_floors(kit_name)["rbl_step"]
     width_share = record.kit.min_width / candidate.w7
     rows = []
     for corner in corners:
@@ -64,11 +64,11 @@ def design_runs(kit_name, folder, samples=SAMPLES, seed=SEED):
         rows.append([corner.name, f"{trip.step * 1e3:.1f}", f"{trip.step * width_share * 1e3:.1f}",
                      f"{trip.step * nominal.narrow_share * 1e3:.1f}",
                      f"{fault_trip.step * 1e3:.1f}",
-                     "yes" if fault_trip.step < NARROW_LIMIT else "no"])
+                     "yes" if fault_trip.step < least_step else "no"])
     blocks.append(f"Narrow read pull-down fault, array M7 {record.kit.min_width:g} um wide against "
                   f"{candidate.w7:g} um in the replica (schematic)\n"
                   + _table(["corner", "step mV", "by width mV", "by current mV", "simulated mV",
-                            "under 40 mV"], rows))
+                            f"under {least_step * 1e3:g} mV"], rows))
 
     # held comparator inputs from the opening of the switches to the clock
     rows = []
