@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# comparator.py   StrongARM comparator record and hand offset
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from temsa.kits import KitError, get_kit
+from temsa.record import ROOT, RecordError
+
+# ---- Devices of the record -------------------------------------------------
+# One input unit is a quarter of the pair; each side holds two units, drawn
+# A B B A in one row.
+
+DEVICES = {
+    "input":   "nfet",   # one unit of the input pair
+    "tail":    "nfet",
+    "latch_n": "nfet",   # cross-coupled nfets on the pair's drains
+    "latch_p": "pfet",   # cross-coupled pfets
+    "reset":   "pfet",   # precharge of the four inner nodes
+    "switch_n": "nfet",  # isolation switch, nfet half
+    "switch_p": "pfet",  # isolation switch, pfet half
+    "hold":    "nfet",   # MOS capacitor of each held node
+    "logic_n": "nfet",   # output latch and control inverter
+    "logic_p": "pfet",
+}
+UNITS = (("XA1", "HP", "DP"), ("XB1", "HN", "DN"), ("XB2", "HN", "DN"), ("XA2", "HP", "DP"))
+
+# ---- Hand sizing -----------------------------------------------------------
+
+OFFSET_TARGET = 15e-3      # V, |mean| + 3 sigma, design target of the plan
+PAIR_SHARE    = 0.8        # of the target left to the input pair, the rest to the latch
+PAIR_LENGTH   = 0.50       # um, over twice the minimum, so a short unit is a gross fault
+WIDTH_STEP    = 0.05       # um
+MAX_UNIT_WIDTH = 10.0      # um
+
+
+# ---- Offset bench ----------------------------------------------------------
+
+PERIOD        = 2e-9       # s, one decision
+SAMPLE_RISE   = 0.1e-9     # s, switches close, after the reset has begun
+SAMPLE_WIDTH  = 0.78e-9    # s
+CLOCK_DELAY   = 0.1e-9     # s, switches open to the clock
+CLOCK_WIDTH   = 0.78e-9    # s
+EDGE          = 20e-12     # s
+SPAN          = 0.040      # V, ramp from -SPAN to SPAN
+CYCLES        = 41         # decisions on the ramp
+GUARD         = 0.4        # V, one input pulled low in the first and last decision
+
+
+def bench_values(swing):
+    """Rendered values of the offset bench template."""
+    lsb = 2 * SPAN / (CYCLES - 1)
+    opening = SAMPLE_RISE + EDGE + SAMPLE_WIDTH
+    clock_rise = opening + CLOCK_DELAY
+    guard_start = (CYCLES + 1) * PERIOD
+    return {
+        "swing": f"{swing:g}", "span": f"{SPAN:g}", "guard": f"{GUARD:g}", "period": f"{PERIOD:g}",
+        "lsb": f"{lsb:g}", "cycles": CYCLES, "span_mv": f"{SPAN * 1e3:g}", "lsb_mv": f"{lsb * 1e3:g}",
+        "period_ns": f"{PERIOD * 1e9:g}", "clock_delay_ps": f"{CLOCK_DELAY * 1e12:g}",
+        "sample_rise": f"{SAMPLE_RISE:g}", "sample_width": f"{SAMPLE_WIDTH:g}",
+        "clock_rise": f"{clock_rise:g}", "clock_width": f"{CLOCK_WIDTH:g}",
+        "first_open": f"{PERIOD + opening:g}", "last_open": f"{CYCLES * PERIOD + opening:g}",
+        "guard_start": f"{guard_start:g}", "guard_end": f"{guard_start + EDGE:g}",
+        "stop": f"{guard_start + clock_rise + CLOCK_WIDTH + EDGE:g}",
+    }
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Unit:
+    name: str
+    gate: str
+    drain: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class ComparatorRecord:
+    kit: object
+    devices: dict
+    hold_target: float     # F, held capacitance the hold device is drawn for
+    origin: str
+    path: Path
+
+    def model(self, device):
+        return self.kit.nfet if self.devices[device].type == "nfet" else self.kit.pfet
+
+
+def record_path(kit_name):
+    get_kit(kit_name)
+    return ROOT / "sizing" / f"strongarm_{kit_name}.toml"
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{where}: '{key}' must be a number, got {value!r}")
+    return float(value)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: comparator record not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: not valid TOML ({error})") from None
+    kit = get_kit(data.get("kit"))
+
+    table = data.get("device")
+    if not isinstance(table, dict):
+        raise RecordError(f"{path}: no [device.*] tables")
+    extra = sorted(set(table) - set(DEVICES))
+    if extra:
+        raise RecordError(f"{path}: unknown devices {', '.join(extra)}")
+    devices = {}
+    for name, kind in DEVICES.items():
+        entry = table.get(name)
+        where = f"{path} [device.{name}]"
+        if not isinstance(entry, dict):
+            raise RecordError(f"{where}: missing")
+        if entry.get("type") != kind:
+            raise RecordError(f"{where}: type must be '{kind}', got {entry.get('type')!r}")
+        width = _number(entry, "w", where)
+        length = _number(entry, "l", where)
+        if width < kit.min_width - 1e-9 or length < kit.min_length - 1e-9:
+            raise RecordError(f"{where}: {width}/{length} is under the minimum "
+                              f"{kit.min_width}/{kit.min_length} of {kit.name}")
+        devices[name] = Device(name, kind, width, length)
+    if devices["input"].l < 2 * kit.min_length - 1e-9:
+        raise RecordError(f"{path}: input length {devices['input'].l} um is under twice "
+                          f"the minimum of {kit.name}")
+    hold = _number(data, "hold_capacitance_ff", path) * 1e-15
+    return ComparatorRecord(kit, devices, hold, str(data.get("origin", "")), path)
+
+
+def load_kit(kit_name):
+    return load(record_path(kit_name))
+
+
+def input_units(record):
+    """The four input units in row order, each with its gate and drain net."""
+    unit = record.devices["input"]
+    return [Unit(name, gate, drain, unit.w, unit.l) for name, gate, drain in UNITS]
+
+
+def shortened(units, kit):
+    """The units with the first one at the kit's minimum length."""
+    return [replace(units[0], l=kit.min_length)] + list(units[1:])
+
+
+# ---- Pelgrom estimate ------------------------------------------------------
+
+def unit_sigma(kit, width, length):
+    """Threshold sigma of one device, V, from the kit's mismatch entry."""
+    if kit.vth_mismatch is None:
+        raise KitError(f"{kit.name} has no threshold mismatch entry")
+    coefficient, factor = kit.vth_mismatch
+    return coefficient / math.sqrt(width * length) * factor(width, length)
+
+
+def pair_sigma(kit, width, length, units_per_side=2):
+    """Differential threshold sigma of the pair, V; the units of a side
+    average their thresholds."""
+    side = unit_sigma(kit, width, length) / math.sqrt(units_per_side)
+    return math.sqrt(2) * side
+
+
+def size_pair(kit, target=OFFSET_TARGET, length=PAIR_LENGTH):
+    """Least unit width on WIDTH_STEP whose pair gives 3 sigma within its share."""
+    budget = PAIR_SHARE * target
+    width = kit.min_width
+    while width <= MAX_UNIT_WIDTH + 1e-9:
+        if 3 * pair_sigma(kit, width, length) <= budget:
+            return round(width, 3)
+        width = math.ceil((width + WIDTH_STEP) / WIDTH_STEP - 1e-6) * WIDTH_STEP
+    raise RecordError(f"no unit up to {MAX_UNIT_WIDTH} um meets {budget * 1e3:.1f} mV on {kit.name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m temsa.comparator",
+                                     description="hand sizing of the comparator's input pair")
+    parser.add_argument("--kit", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        kit = get_kit(arguments.kit)
+        width = size_pair(kit)
+        record = load_kit(arguments.kit)
+    except (KitError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    drawn = record.devices["input"]
+    sigma = pair_sigma(kit, drawn.w, drawn.l)
+    print(f"kit                      {kit.name}")
+    print(f"unit for the target      {width:.2f} / {PAIR_LENGTH:.2f} um")
+    print(f"drawn unit               {drawn.w:.2f} / {drawn.l:.2f} um")
+    print(f"area per side            {2 * drawn.w * drawn.l:.2f} um2")
+    print(f"pair sigma               {sigma * 1e3:.2f} mV")
+    print(f"pair 3 sigma             {3 * sigma * 1e3:.2f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
