@@ -5,7 +5,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from temsa.kits import KitError, get_kit
@@ -155,11 +155,6 @@ def input_units(record):
     """The four input units in row order, each with its gate and drain net."""
     unit = record.devices["input"]
     return [Unit(name, gate, drain, unit.w, unit.l) for name, gate, drain in UNITS]
-
-
-def shortened(units, kit):
-    """The units with the first one at the kit's minimum length."""
-    return [replace(units[0], l=kit.min_length)] + list(units[1:])
 
 
 # ---- Pelgrom estimate ------------------------------------------------------
