@@ -28,7 +28,7 @@ OVERDRIVE      = 1e-3          # V, half a ramp step, the least the offset bench
 FORCED         = 0.2           # V, first decision of the static bench, INN high
 WAVES_FILE     = "static.txt"
 WAVES          = ("time", "v(inp)", "v(inn)", "v(xdut.hp)", "v(xdut.hn)", "v(xdut.op)", "v(xdut.on)",
-                  "v(out)", "i(vdd)")
+                  "v(xdut.tail)", "v(out)", "i(vdd)")
 DECISIONS      = 3
 READ_TOLERANCE = 20e-6         # V, meas against the waves
 BISECTION_STEPS = 12
@@ -124,8 +124,9 @@ def static_deck(header, cells_text, vdd, level, differential, waves=True):
 class StaticFigures:
     line: tuple            # V, INP and INN at the opening
     held: tuple            # V, HP and HN just before the clock
-    kicked: tuple          # V, HP and HN half a clock width after the clock
-    decision: float        # s, clock to OP and ON half vdd apart
+    kicked: tuple          # V, HP and HN a quarter of a clock width after the clock
+    tail: float            # V, the pair's sources at the same time
+    decision: object       # s, clock to OP and ON half vdd apart, None if they never part
     out: float             # V, OUT at the end of the last decision
     energy: float          # J, drawn from VDD over the last decision
     meas_held: tuple       # V, ngspice's own reading of held
@@ -149,19 +150,20 @@ def read_static(folder, vdd, figures):
     line = (at("v(inp)", timing.opening), at("v(inn)", timing.opening))
     before = timing.clock - comparator.EDGE
     held = (at("v(xdut.hp)", before), at("v(xdut.hn)", before))
-    middle = timing.clock + comparator.CLOCK_WIDTH / 2
+    middle = timing.clock + comparator.CLOCK_WIDTH / 4
     kicked = (at("v(xdut.hp)", middle), at("v(xdut.hn)", middle))
+    tail = at("v(xdut.tail)", middle)
     start = numpy.searchsorted(time, timing.clock)
     split = numpy.abs(_series(waves["v(xdut.op)"], "op") - _series(waves["v(xdut.on)"], "on"))
     try:
-        apart = crossing(time[start:], split[start:], vdd / 2, rising=True)
+        decision = crossing(time[start:], split[start:], vdd / 2, rising=True) - timing.clock
     except MeasureError:
-        raise ComparatorRunError(f"{folder}: OP and ON never part by half of vdd") from None
+        decision = None
     window = time >= timing.stop - comparator.PERIOD
     current = _series(waves["i(vdd)"], "i(vdd)")
     # the source's current flows into its positive node, so the drawn charge is its negative
     energy = -vdd * float(numpy.trapezoid(current[window], time[window]))
-    return StaticFigures(line, held, kicked, apart - timing.clock, figures["outlate"], energy,
+    return StaticFigures(line, held, kicked, tail, decision, figures["outlate"], energy,
                          (figures["heldp"], figures["heldn"]))
 
 
@@ -207,6 +209,18 @@ def kickback_hand(record, level, tail):
     side = 2 * _gate(record.devices["input"])
     charge = side * max(level - tail - VTH_N, 0.0)
     return -charge / (_gate(record.devices["hold"]) + side)
+
+
+def short_unit_hand(record, kicked, tail):
+    """V, offset with the first unit at the kit's minimum length: the square
+    law with the HP side's strength raised by the unit's length ratio, at the
+    pair's overdrive of the nominal run."""
+    unit = record.devices["input"]
+    ratio = (unit.l / record.kit.min_length + 1) / 2
+    overdrive = kicked - tail - VTH_N
+    if overdrive <= 0:
+        raise ComparatorRunError(f"the pair has no overdrive ({overdrive:.3f} V)")
+    return -overdrive * (1 - 1 / math.sqrt(ratio))
 
 
 # ---- Ramp against bisection ------------------------------------------------
