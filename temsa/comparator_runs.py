@@ -100,6 +100,7 @@ def static_deck(header, cells_text, vdd, level, differential, waves=True):
         f"rinn   srcn   inn 2k",
         f"cinn   inn    0   {HELD_SIDE_LOAD['inn']:g}",
         "xdut inp inn sample clk out outb vdd 0 strongarm",
+        "bsplit split  0   v = abs(v(xdut.op) - v(xdut.on))",
         ".control",
         *WRDATA_SETUP,
         f"tran 1p {DECISIONS * period:g}",
@@ -111,9 +112,15 @@ def static_deck(header, cells_text, vdd, level, differential, waves=True):
         f"meas tran heldp find v(xdut.hp) at={timing.clock - edge:g}",
         f"meas tran heldn find v(xdut.hn) at={timing.clock - edge:g}",
         f"meas tran outlate find v(out) at={DECISIONS * period - edge:g}",
+        # a failed meas leaves the -1 in place
+        "let parted = -1",
+        f"meas tran parted when v(split)={vdd / 2:g} rise=1 from={timing.clock:g}",
+        f"meas tran drawn integ i(vdd) from={timing.stop - period:g} to={timing.stop:g}",
         'echo "@heldp = $&heldp"',
         'echo "@heldn = $&heldn"',
         'echo "@outlate = $&outlate"',
+        'echo "@parted = $&parted"',
+        'echo "@drawn = $&drawn"',
         ".endc",
         ".end",
     ]
@@ -130,6 +137,8 @@ class StaticFigures:
     out: float             # V, OUT at the end of the last decision
     energy: float          # J, drawn from VDD over the last decision
     meas_held: tuple       # V, ngspice's own reading of held
+    meas_decision: object  # s, and of decision
+    meas_energy: float     # J, and of energy
 
 
 def _series(values, label):
@@ -163,8 +172,10 @@ def read_static(folder, vdd, figures):
     current = _series(waves["i(vdd)"], "i(vdd)")
     # the source's current flows into its positive node, so the drawn charge is its negative
     energy = -vdd * float(numpy.trapezoid(current[window], time[window]))
+    parted = figures["parted"] if figures["parted"] >= 0 else None
     return StaticFigures(line, held, kicked, tail, decision, figures["outlate"], energy,
-                         (figures["heldp"], figures["heldn"]))
+                         (figures["heldp"], figures["heldn"]),
+                         None if parted is None else parted - timing.clock, -vdd * figures["drawn"])
 
 
 def static_run(record, corner, mode, differential, folder, cell_text=None, mismatch_seed=None):
@@ -175,12 +186,15 @@ def static_run(record, corner, mode, differential, folder, cell_text=None, misma
         header += f".option seed={mismatch_seed}\n"
     cells_text = cell_text if cell_text is not None else render_strongarm(record)
     deck = static_deck(header, cells_text, corner.vdd, level, differential)
-    figures = run(deck, folder, record.kit, expected=("heldp", "heldn", "outlate"))
+    figures = run(deck, folder, record.kit, expected=("heldp", "heldn", "outlate", "parted", "drawn"),
+                  may_miss=("parted",))
     result = read_static(folder, corner.vdd, figures)
     for wave, meas in zip(result.held, result.meas_held):
         if abs(wave - meas) > READ_TOLERANCE:
             raise ComparatorRunError(f"{folder}: held level {wave:.6f} V from the waves against "
                                      f"{meas:.6f} V from meas")
+    if (result.decision is None) != (result.meas_decision is None):
+        raise ComparatorRunError(f"{folder}: the waves and meas disagree on whether OP and ON part")
     return result
 
 
@@ -256,3 +270,114 @@ def bisection_offset(record, corner, mode, seed, folder, span=comparator.SPAN, s
         else:
             low = middle
     return (low + high) / 2
+
+
+# ---- Datasheet runs --------------------------------------------------------
+
+DATASHEET_CORNERS = ("tt", "ss_cold", "ff_hot")
+RAMP_SEED         = 1
+FAULT_SPAN        = 0.3         # V
+
+
+def _static_rows(record, corners, folder, jobs):
+    """Nominal flip point by bisection, then the static figures one
+    OVERDRIVE past it, for each corner and common mode."""
+    def one(name, mode):
+        corner = find_corner(corners, name)
+        here = Path(folder) / f"{name}_{mode}"
+        flip = bisection_offset(record, corner, mode, None, here / "bisection")
+        figures = static_run(record, corner, mode, flip + OVERDRIVE, here / "static")
+        return name, mode, corner, flip, figures
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        work = [pool.submit(one, name, mode) for name in DATASHEET_CORNERS for mode in COMMON_MODES]
+        return [job.result() for job in work]
+
+
+def design_runs(kit_name, folder, jobs=6):
+    record = comparator.load_kit(kit_name)
+    cell_record = load_cell_record(kit_name)
+    corners = load_corners(kit_name)
+    folder = Path(folder)
+    blocks = []
+
+    # static figures and hand estimates
+    rows, hand_rows, nominal = [], [], {}
+    for name, mode, corner, flip, figures in _static_rows(record, corners, folder / "static", jobs):
+        level = common_mode(cell_record.detector_swing, corner.vdd, mode)
+        switch = [held - line for held, line in zip(figures.held, figures.line)]
+        kick = [kicked - held for kicked, held in zip(figures.kicked, figures.held)]
+        decision = "none" if figures.decision is None else f"{figures.decision * 1e12:.0f}"
+        rows.append([name, mode, f"{level:.3f}", f"{flip * 1e3:+.2f}", f"{switch[0] * 1e3:+.1f}",
+                     f"{(switch[0] - switch[1]) * 1e3:+.2f}", f"{kick[0] * 1e3:+.0f}",
+                     f"{(kick[0] - kick[1]) * 1e3:+.1f}", decision, f"{figures.energy * 1e15:.0f}"])
+        hand_rows.append([name, mode, f"{switch[0] * 1e3:+.1f}",
+                          f"{switch_step_hand(record, corner.vdd, level) * 1e3:+.1f}",
+                          f"{kick[0] * 1e3:+.0f}",
+                          f"{kickback_hand(record, sum(figures.held) / 2, figures.tail) * 1e3:+.0f}",
+                          f"{figures.tail:.3f}"])
+        if name == "tt":
+            nominal[mode] = figures
+    blocks.append(f"Static bench on the schematic, nominal models, {OVERDRIVE * 1e3:g} mV past the "
+                  f"flip point found by bisection\n"
+                  + _table(["corner", "mode", "common V", "flip mV", "switch mV", "switch diff mV",
+                            "kick mV", "kick diff mV", "decision ps", "energy fJ"], rows))
+    blocks.append("Held-input error against the hand estimates (channel charge over the held capacitance)\n"
+                  + _table(["corner", "mode", "switch mV", "hand mV", "kick mV", "hand mV", "tail V"],
+                           hand_rows))
+
+    # shortened first unit, on the schematic
+    units = comparator.input_units(record)
+    first = units[0]
+    short = [comparator.Unit(first.name, first.gate, first.drain, first.w, record.kit.min_length)] + units[1:]
+    short_text = render_strongarm(record, units=short)
+    tt = find_corner(corners, "tt")
+
+    def fault(mode):
+        return bisection_offset(record, tt, mode, None, folder / f"short_{mode}", span=FAULT_SPAN,
+                                cell_text=short_text)
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        faulty = dict(zip(COMMON_MODES, pool.map(fault, COMMON_MODES)))
+    rows = []
+    for mode in COMMON_MODES:
+        figures = nominal[mode]
+        hand = short_unit_hand(record, sum(figures.kicked) / 2, figures.tail)
+        rows.append([mode, f"{faulty[mode] * 1e3:+.1f}", f"{hand * 1e3:+.1f}"])
+    blocks.append(f"First input unit at {record.kit.min_length:g} um, tt, nominal models, bisection over "
+                  f"+-{FAULT_SPAN * 1e3:g} mV, against the square law at the nominal run's overdrive\n"
+                  + _table(["mode", "offset mV", "hand mV"], rows))
+
+    # one mismatch sample, ramp against bisection
+    def sample(mode):
+        ramp = ramp_offset(record, tt, mode, RAMP_SEED, folder / f"ramp_{mode}")
+        bisected = bisection_offset(record, tt, mode, RAMP_SEED, folder / f"bisection_{mode}")
+        return ramp, bisected
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        pairs = dict(zip(COMMON_MODES, pool.map(sample, COMMON_MODES)))
+    rows = [[mode, f"{ramp * 1e3:+.2f}", f"{bisected * 1e3:+.2f}", f"{(ramp - bisected) * 1e3:+.2f}"]
+            for mode, (ramp, bisected) in pairs.items()]
+    blocks.append(f"Mismatch sample of seed {RAMP_SEED} at tt, offset bench ramp against "
+                  f"{BISECTION_STEPS} bisection steps\n"
+                  + _table(["mode", "ramp mV", "bisection mV", "difference mV"], rows))
+    return "\n\n".join(blocks) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m temsa.comparator_runs",
+                                     description="comparator design runs for the datasheet")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--folder", default=str(DEFAULT_FOLDER))
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
+    arguments = parser.parse_args(argv)
+    try:
+        print(design_runs(arguments.kit, arguments.folder, arguments.jobs), end="")
+    except (KitError, RecordError, DeviceError, SpiceError, ComparatorRunError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
