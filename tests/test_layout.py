@@ -66,7 +66,7 @@ def kit_cells(tmp_path_factory):
 
 
 def test_kit_writes_every_cell(kit_cells):
-    assert sorted(kit_cells) == ["bitcell_8t", "bitcell_stack", "replica_8t"]
+    assert sorted(kit_cells) == ["bitcell_8t", "bitcell_stack", "replica_8t", "strongarm"]
     for name, (layout, top) in kit_cells.items():
         assert top.name == name
 

@@ -4,6 +4,7 @@
 from functools import partial
 from pathlib import Path
 
+from temsa import comparator
 from temsa.kits import KitError, get_kit
 from temsa.record import ROOT
 
@@ -14,11 +15,12 @@ def _generators(kit_name):
     """{cell: drawing function of a loaded record}, and the record loader."""
     get_kit(kit_name)
     if kit_name == "sky130":
-        from temsa.layout import bitcell_8t, bitcell_stack
+        from temsa.layout import bitcell_8t, bitcell_stack, strongarm
         drawings = {
             bitcell_8t.CELL: bitcell_8t.draw,
             bitcell_8t.REPLICA: partial(bitcell_8t.draw, replica=True),
             bitcell_stack.CELL: bitcell_stack.draw,
+            strongarm.CELL: lambda _: strongarm.draw(comparator.load_kit(kit_name)),
         }
         return drawings, bitcell_8t.load
     if kit_name == "sg13g2":

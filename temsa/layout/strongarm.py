@@ -1,0 +1,422 @@
+# ----------------------------------------------------------------------------
+# strongarm.py   StrongARM comparator layout generator
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+from temsa import comparator
+from temsa.layout import sky130 as kit
+from temsa.layout.sky130 import Canvas, Gate
+
+CELL = "strongarm"
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Five device rows are stacked from the bottom: the input pair in its guard
+# ring, the tail with the latch nfets and the held capacitors, the switches
+# with the output logic nfets, the reset with the latch pfets, and the
+# switches with the output logic pfets. Each row is mirrored about x = 0.
+#
+# Below each row runs a channel of met1 tracks for its source and drain
+# columns, which drop to their tracks on li; above it runs a channel for its
+# gates, which rise to their tracks on li. A supply rail of tap and met1
+# lies under each row. A net that reaches more than one channel has a met2
+# riser of its own, on a slot that is mirrored for the two halves.
+
+SUPPLY = {"n": "VSS", "p": "VDD"}
+PORTS  = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
+
+RISER_SLOTS = {
+    "TAIL": 0,
+    "HP": -1, "HN": 1,
+    "DP": -2, "DN": 2,
+    "ON": -3, "OP": 3,
+    "OPB": -4, "ONB": 4,
+    "OUT": -5, "OUTB": 5,
+    "INP": -6, "INN": 6,
+    "CLK": -7, "SAMPLE": 7,
+    "SAMPLEB": 8,
+}
+
+# Track plan, nm
+PITCH        = 400                                  # met1 tracks and met2 risers
+WIRE_HALF    = kit.VIA_PAD_HALF_X                   # track and riser, room for a via
+WIRE_END     = kit.VIA // 2 + kit.MET_VIA_END       # past the last cut of a wire
+TAP_HALF     = kit.HALF_LICON + kit.DIFF_LICON_END  # tap strip and its met1 rail
+FIRST_TRACK  = TAP_HALF + kit.MET1_SPACE + WIRE_HALF
+GATE_LINE    = 390          # diffusion top to the gate contacts, clears the li of a column
+LAST_GAP     = 425          # gate contacts to the next rail when no gate track lies between
+SIDE         = 2 * TAP_HALF                         # ring side and supply strap, x
+EDGE         = SIDE + kit.DIFF_SPACE + kit.GRID     # frame to the nearest diffusion
+PAD_PITCH    = 2 * kit.PAD_HALF_X + kit.POLY_SPACE  # gate contacts side by side
+
+
+# ============================================================================
+# Devices and rows
+# ============================================================================
+
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    gate: str
+    width: int
+    length: int
+
+
+@dataclass(frozen=True)
+class Island:
+    left: int
+    right: int
+    contacts: list       # (x, net)
+    gates: list          # (Gate, Fet)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    kind: str            # "n" or "p"
+    islands: list
+
+
+def _nm(value_um):
+    return kit.snap(value_um * 1000)
+
+
+def _fet(record, name, gate, device):
+    size = record.devices[device]
+    return Fet(name, gate, _nm(size.w), _nm(size.l))
+
+
+def _rows(record, units):
+    """Device rows from the bottom, each island a list of nets and fets in
+    turn, its ends on nets."""
+    def fet(name, gate, device):
+        return _fet(record, name, gate, device)
+
+    pair = [Fet(unit.name, unit.gate, _nm(unit.w), _nm(unit.l)) for unit in units]
+    first, second, third, fourth = units
+    pair_row = [
+        ["VSS", fet("XD1", "VSS", "input"), "VSS"],
+        [first.drain, pair[0], "TAIL", pair[1], second.drain],
+        [third.drain, pair[2], "TAIL", pair[3], fourth.drain],
+        ["VSS", fet("XD2", "VSS", "input"), "VSS"],
+    ]
+    latch_n = [
+        ["VSS", fet("XC1", "HP", "hold"), "VSS"],
+        ["ON", fet("XLN1", "OP", "latch_n"), "DP"],
+        ["TAIL", fet("XT", "CLK", "tail"), "VSS"],
+        ["DN", fet("XLN2", "ON", "latch_n"), "OP"],
+        ["VSS", fet("XC2", "HN", "hold"), "VSS"],
+    ]
+    logic_n = [
+        ["INP", fet("XSN1", "SAMPLE", "switch_n"), "HP"],
+        ["OPB", fet("XBN1", "OP", "logic_n"), "VSS", fet("XG3", "OPB", "logic_n"), "OUT",
+         fet("XG4", "OUTB", "logic_n"), "VSS"],
+        ["SAMPLEB", fet("XIN", "SAMPLE", "logic_n"), "VSS"],
+        ["VSS", fet("XG8", "OUT", "logic_n"), "OUTB", fet("XG7", "ONB", "logic_n"), "VSS",
+         fet("XBN2", "ON", "logic_n"), "ONB"],
+        ["HN", fet("XSN2", "SAMPLE", "switch_n"), "INN"],
+    ]
+    latch_p = [
+        ["DP", fet("XR1", "CLK", "reset"), "VDD", fet("XR3", "CLK", "reset"), "ON"],
+        ["ON", fet("XLP1", "OP", "latch_p"), "VDD", fet("XLP2", "ON", "latch_p"), "OP"],
+        ["OP", fet("XR4", "CLK", "reset"), "VDD", fet("XR2", "CLK", "reset"), "DN"],
+    ]
+    logic_p = [
+        ["INP", fet("XSP1", "SAMPLEB", "switch_p"), "HP"],
+        ["OPB", fet("XBP1", "OP", "logic_p"), "VDD", fet("XG1", "OPB", "logic_p"), "G1",
+         fet("XG2", "OUTB", "logic_p"), "OUT"],
+        ["SAMPLEB", fet("XIP", "SAMPLE", "logic_p"), "VDD"],
+        ["OUTB", fet("XG6", "OUT", "logic_p"), "G2", fet("XG5", "ONB", "logic_p"), "VDD",
+         fet("XBP2", "ON", "logic_p"), "ONB"],
+        ["HN", fet("XSP2", "SAMPLEB", "switch_p"), "INN"],
+    ]
+    return [Row("pair", "n", pair_row), Row("latch_n", "n", latch_n), Row("logic_n", "n", logic_n),
+            Row("latch_p", "p", latch_p), Row("logic_p", "p", logic_p)]
+
+
+def _gap(first, second):
+    """Gate edge to gate edge across a shared contact column, so that the
+    two gate contacts and each one's pad and the other gate keep poly.2."""
+    centres = max(PAD_PITCH, kit.PAD_HALF_X + kit.POLY_SPACE + math.ceil(max(first, second) / 2))
+    gap = centres - (first + second) / 2 + kit.GRID
+    return max(2 * kit.CONTACT_GATE, math.ceil(gap / (2 * kit.GRID)) * 2 * kit.GRID)
+
+
+def _place(islands):
+    """Islands of one row from x = 0; returns them and the row's width."""
+    x = 0
+    placed = []
+    for island in islands:
+        nets, fets = island[0::2], island[1::2]
+        if len({fet.width for fet in fets}) != 1:
+            raise ValueError(f"island of {', '.join(fet.name for fet in fets)} mixes widths")
+        contacts = [x + kit.CONTACT_END]
+        gates = []
+        left = contacts[0] + kit.CONTACT_GATE
+        for index, fet in enumerate(fets):
+            gates.append((Gate(left, fet.length, fet.width), fet))
+            right = left + fet.length
+            if index + 1 < len(fets):
+                gap = _gap(fet.length, fets[index + 1].length)
+                contacts.append(right + gap // 2)
+                left = right + gap
+            else:
+                contacts.append(right + kit.CONTACT_GATE)
+        end = contacts[-1] + kit.CONTACT_END
+        placed.append(Island(x, end, list(zip(contacts, nets)), gates))
+        x = end + kit.DIFF_SPACE
+    return placed, x - kit.DIFF_SPACE
+
+
+def _moved(islands, dx):
+    return [Island(island.left + dx, island.right + dx,
+                   [(x + dx, net) for x, net in island.contacts],
+                   [(Gate(gate.left + dx, gate.length, gate.width), fet) for gate, fet in island.gates])
+            for island in islands]
+
+
+# ============================================================================
+# Channels
+# ============================================================================
+
+@dataclass
+class Channel:
+    uses: dict           # net: [x] of the terminals that reach the channel
+    track: dict = None   # net: track index
+    span: dict = None    # net: (left, right) of its met1
+    reach: dict = None   # net: track indices that its li runs across
+    y: list = None       # track centres
+
+
+def _assign(channel, risers, pinned=None, even=()):
+    """Tracks of one channel by the left-edge rule, pinned nets first.
+
+    even lists groups of nets that get one span, the union of theirs, and
+    whose li all run to the farthest track of the group.
+    """
+    spans = {}
+    for net, xs in channel.uses.items():
+        points = list(xs) + ([risers[net]] if net in risers else [])
+        if len(points) > 1 or net in risers:
+            spans[net] = (min(points) - WIRE_END, max(points) + WIRE_END)
+    for group in even:
+        shared = (min(spans[net][0] for net in group), max(spans[net][1] for net in group))
+        for net in group:
+            spans[net] = shared
+
+    track = dict(pinned or {})
+    ends = {}
+    for net, index in track.items():
+        ends[index] = spans[net][1]
+    for net in sorted(set(spans) - set(track), key=lambda net: spans[net]):
+        index = 0
+        while index in ends and ends[index] + kit.MET1_SPACE > spans[net][0]:
+            index += 1
+        track[net] = index
+        ends[index] = max(ends.get(index, spans[net][1]), spans[net][1])
+
+    reach = {net: [index] for net, index in track.items()}
+    for group in even:
+        for net in group:
+            reach[net] = [track[other] for other in group]
+    channel.track, channel.span, channel.reach = track, spans, reach
+    return channel
+
+
+def _count(channel):
+    return max(channel.track.values()) + 1 if channel.track else 0
+
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+def draw(record, units=None):
+    """The comparator as a Canvas, from a ComparatorRecord.
+
+    units are the input units in row order, by default the record's own.
+    """
+    units = comparator.input_units(record) if units is None else units
+    if len(units) != 4:
+        raise ValueError(f"the input pair needs four units, got {len(units)}")
+    rows = _rows(record, units)
+    canvas = Canvas(CELL)
+    li_half = kit.HALF_LICON
+
+    # ---- Rows, x -----------------------------------------------------------
+    placed = {}
+    for row in rows:
+        islands, width = _place(row.islands)
+        placed[row.name] = _moved(islands, -(width // 2) // kit.GRID * kit.GRID)
+    left = min(islands[0].left for islands in placed.values()) - EDGE
+    right = max(islands[-1].right for islands in placed.values()) + EDGE
+    risers = {net: slot * PITCH for net, slot in RISER_SLOTS.items()}
+
+    # ---- Channels ----------------------------------------------------------
+    channels = {}
+    for row in rows:
+        supply = SUPPLY[row.kind]
+        below, above = Channel({}), Channel({})
+        for island in placed[row.name]:
+            for x, net in island.contacts:
+                if net != supply:
+                    below.uses.setdefault(net, []).append(x)
+            for gate, fet in island.gates:
+                if fet.gate != "VSS":
+                    above.uses.setdefault(fet.gate, []).append(gate.centre)
+        channels[row.name] = (below, above)
+    seen = {}
+    for below, above in channels.values():
+        for channel in (below, above):
+            for net in channel.uses:
+                seen[net] = seen.get(net, 0) + 1
+    crossing = {net for net, count in seen.items() if count > 1}
+    missing = sorted(crossing - set(risers))
+    if missing:
+        raise ValueError(f"nets {', '.join(missing)} have no riser slot")
+    risers = {net: x for net, x in risers.items() if net in crossing}
+
+    positive, negative = units[0], units[1]
+    pair_drains = (positive.drain, negative.drain)
+    pair_gates = (positive.gate, negative.gate)
+    for row in rows:
+        below, above = channels[row.name]
+        if row.name == "pair":
+            _assign(below, risers, {positive.drain: 0, negative.drain: 1, "TAIL": 2}, [pair_drains])
+            _assign(above, risers, {positive.gate: 0, negative.gate: 1}, [pair_gates])
+        else:
+            _assign(below, risers)
+            _assign(above, risers)
+        for channel in (below, above):
+            for net, (low, high) in channel.span.items():
+                if low - kit.MET1_SPACE < left + SIDE or high + kit.MET1_SPACE > right - SIDE:
+                    raise ValueError(f"track of {net} in row {row.name} runs into a supply strap")
+
+    # ---- Rows, y -----------------------------------------------------------
+    rails, bottoms, lines = [], [], []
+    y = 0
+    for row in rows:
+        below, above = channels[row.name]
+        rails.append(y)
+        below.y = [y + FIRST_TRACK + index * PITCH for index in range(_count(below))]
+        bottom = y + FIRST_TRACK + _count(below) * PITCH
+        height = max(gate.width for island in placed[row.name] for gate, _ in island.gates)
+        line = bottom + height + GATE_LINE
+        above.y = [line + index * PITCH for index in range(_count(above))]
+        bottoms.append(bottom)
+        lines.append(line)
+        y = above.y[-1] + FIRST_TRACK if above.y else line + LAST_GAP
+    top_rail = y
+
+    # ---- Devices -----------------------------------------------------------
+    for row, bottom, line in zip(rows, bottoms, lines):
+        below, above = channels[row.name]
+        rail = rails[rows.index(row)]
+        next_rail = rails[rows.index(row) + 1] if row is not rows[-1] else None
+        for island in placed[row.name]:
+            gates = [gate for gate, _ in island.gates]
+            kit.diffusion_row(canvas, bottom, gates, island.left, island.right)
+            width = gates[0].width
+
+            # source and drain columns down to their tracks or the rail
+            for x, net in island.contacts:
+                licons = kit.diff_contact(canvas, x, bottom, bottom + width)
+                if net == SUPPLY[row.kind]:
+                    canvas.box("li", x - li_half, rail, x + li_half, licons[0])
+                elif net in below.track:
+                    y_track = below.y[below.track[net]]
+                    y_end = min(below.y[index] for index in below.reach[net])
+                    canvas.box("li", x - li_half, y_end - li_half, x + li_half, licons[0])
+                    kit.mcon(canvas, x, y_track)
+
+            # gate contacts up to their tracks or, for a dummy, the next rail
+            for gate, fet in island.gates:
+                x = gate.centre
+                kit.poly_contact(canvas, x, line)
+                canvas.box("poly", gate.left, bottom + width, gate.right, line)
+                if fet.gate == "VSS":
+                    if next_rail is None or row.kind != "n":
+                        raise ValueError(f"dummy {fet.name} has no VSS rail above it")
+                    canvas.box("li", x - li_half, line, x + li_half, next_rail)
+                elif fet.gate in above.track:
+                    y_track = above.y[above.track[fet.gate]]
+                    y_end = max(above.y[index] for index in above.reach[fet.gate])
+                    canvas.box("li", x - li_half, line, x + li_half, y_end + li_half)
+                    kit.mcon(canvas, x, y_track)
+
+        # implant over the row, npc along its gate contacts
+        first, last = placed[row.name][0], placed[row.name][-1]
+        height = max(gate.width for island in placed[row.name] for gate, _ in island.gates)
+        implant = "nsdm" if row.kind == "n" else "psdm"
+        canvas.box(implant, first.left - kit.IMPLANT, bottom - kit.IMPLANT,
+                   last.right + kit.IMPLANT, bottom + height + kit.IMPLANT)
+        npc = kit.HALF_LICON + kit.NPC_LICON
+        xs = [gate.centre for island in placed[row.name] for gate, _ in island.gates]
+        canvas.box("npc", xs[0] - npc, line - npc, xs[-1] + npc, line + npc)
+
+    # ---- Tracks and risers -------------------------------------------------
+    reached = {}
+    for row in rows:
+        for channel in channels[row.name]:
+            for net, index in channel.track.items():
+                low, high = channel.span[net]
+                y_track = channel.y[index]
+                canvas.box("met1", low, y_track - WIRE_HALF, high, y_track + WIRE_HALF)
+                if net in risers:
+                    kit.via(canvas, risers[net], y_track)
+                    reached.setdefault(net, []).append(y_track)
+    for net, ys in reached.items():
+        x = risers[net]
+        canvas.box("met2", x - WIRE_HALF, min(ys) - WIRE_END, x + WIRE_HALF, max(ys) + WIRE_END)
+
+    # ---- Supply rails, guard ring and wells --------------------------------
+    pair_rail, ring_top = rails[0], rails[1]
+    for row, rail in zip(rows, rails):
+        implant = "psdm" if row.kind == "n" else "nsdm"
+        kit.tap_row(canvas, left, right, rail, implant)
+        canvas.box("met1", left, rail - TAP_HALF, right, rail + TAP_HALF)
+
+    # Ring sides from the pair's rail to the next, tap and li along their
+    # whole length so that the merged tie has one hole around the pair
+    for rail in (pair_rail, ring_top):
+        canvas.box("li", left + TAP_HALF - li_half, rail - li_half, right - TAP_HALF + li_half, rail + li_half)
+    for side in (left, right - SIDE):
+        centre = side + TAP_HALF
+        canvas.box("tap", side, pair_rail, side + SIDE, ring_top)
+        canvas.box("psdm", side - kit.IMPLANT, pair_rail, side + SIDE + kit.IMPLANT, ring_top)
+        canvas.box("li", centre - li_half, pair_rail, centre + li_half, ring_top)
+        canvas.box("met1", side, pair_rail, side + SIDE, ring_top)
+        first = pair_rail + 2 * kit.LICON_PITCH
+        count = (ring_top - kit.LICON_PITCH - first) // kit.LICON_PITCH + 1
+        for index in range(count):
+            y_cut = first + index * kit.LICON_PITCH
+            canvas.centred("licon", centre, y_cut, li_half, li_half)
+            if index % 2 == 0:
+                kit.mcon(canvas, centre, y_cut)
+
+    # VSS strap on the left over the n rows, VDD strap on the right over the p rows
+    n_rails = [rail for row, rail in zip(rows, rails) if row.kind == "n"]
+    p_rails = [rail for row, rail in zip(rows, rails) if row.kind == "p"]
+    canvas.box("met1", left, min(n_rails), left + SIDE, max(n_rails))
+    canvas.box("met1", right - SIDE, min(p_rails), right, max(p_rails))
+
+    well_bottom = min(p_rails) - TAP_HALF - kit.NWELL_NTAP
+    canvas.box("nwell", left - kit.NWELL_NTAP, well_bottom, right + kit.NWELL_NTAP, top_rail)
+
+    # ---- Labels ------------------------------------------------------------
+    canvas.label("met1", "VSS", left + TAP_HALF, pair_rail)
+    canvas.label("met1", "VDD", right - TAP_HALF, min(p_rails))
+    for net in ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB"):
+        canvas.label("met2", net, risers[net], min(reached[net]))
+    below, above = channels["pair"]
+    for net in pair_gates:
+        canvas.label("met1", net, risers[net], above.y[above.track[net]])
+
+    box = canvas.bbox()
+    canvas.shift(-box.left, -box.bottom)
+    canvas.finish()
+    canvas.units = [fet.name for _, fet in
+                    (pair for island in placed["pair"] for pair in island.gates) if fet.gate != "VSS"]
+    return canvas
