@@ -18,9 +18,10 @@ CELL = "strongarm"
 # with the output logic nfets, the reset with the latch pfets, and the
 # switches with the output logic pfets. Each row is mirrored about x = 0.
 #
-# Below each row runs a channel of met1 tracks for its source and drain
-# columns, which drop to their tracks on li; above it runs a channel for its
-# gates, which rise to their tracks on li. A supply rail of tap and met1
+# A channel of met1 tracks for the source and drain columns runs from the
+# row's rail up over its diffusion, and each column reaches its track on li.
+# Above the row runs a channel for its gates, which rise to their tracks on
+# li. A supply rail of tap and met1
 # lies under each row. A net that reaches more than one channel has a met2
 # riser of its own, on a slot that is mirrored for the two halves.
 
@@ -46,6 +47,7 @@ WIRE_END     = kit.VIA // 2 + kit.MET_VIA_END       # past the last cut of a wir
 TAP_HALF     = kit.HALF_LICON + kit.DIFF_LICON_END  # tap strip and its met1 rail
 FIRST_TRACK  = TAP_HALF + kit.MET1_SPACE + WIRE_HALF
 GATE_LINE    = 390          # diffusion top to the gate contacts, clears the li of a column
+TRACK_TOP    = 100          # highest source and drain track below the diffusion top
 LAST_GAP     = 425          # gate contacts to the next rail when no gate track lies between
 SIDE         = 2 * TAP_HALF                         # ring side and supply strap, x
 EDGE         = SIDE + kit.DIFF_SPACE + kit.GRID     # frame to the nearest diffusion
@@ -301,8 +303,10 @@ def draw(record, units=None):
         below, above = channels[row.name]
         rails.append(y)
         below.y = [y + FIRST_TRACK + index * PITCH for index in range(_count(below))]
-        bottom = y + FIRST_TRACK + _count(below) * PITCH
         height = max(gate.width for island in placed[row.name] for gate, _ in island.gates)
+        bottom = y + FIRST_TRACK
+        if below.y:
+            bottom = max(bottom, below.y[-1] + TRACK_TOP - height)
         line = bottom + height + GATE_LINE
         above.y = [line + index * PITCH for index in range(_count(above))]
         bottoms.append(bottom)
@@ -327,8 +331,9 @@ def draw(record, units=None):
                     canvas.box("li", x - li_half, rail, x + li_half, licons[0])
                 elif net in below.track:
                     y_track = below.y[below.track[net]]
-                    y_end = min(below.y[index] for index in below.reach[net])
-                    canvas.box("li", x - li_half, y_end - li_half, x + li_half, licons[0])
+                    ys = [below.y[index] for index in below.reach[net]]
+                    canvas.box("li", x - li_half, min(ys + [licons[0]]) - li_half,
+                               x + li_half, max(ys + [licons[-1]]) + li_half)
                     kit.mcon(canvas, x, y_track)
 
             # gate contacts up to their tracks or, for a dummy, the next rail
