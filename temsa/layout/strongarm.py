@@ -16,14 +16,15 @@ CELL = "strongarm"
 # Five device rows are stacked from the bottom: the input pair in its guard
 # ring, the tail with the latch nfets and the held capacitors, the switches
 # with the output logic nfets, the reset with the latch pfets, and the
-# switches with the output logic pfets. Each row is mirrored about x = 0.
+# switches with the output logic pfets. Each row is centred on x = 0, with
+# the two halves of the comparator mirrored.
 #
-# A channel of met1 tracks for the source and drain columns runs from the
-# row's rail up over its diffusion, and each column reaches its track on li.
-# Above the row runs a channel for its gates, which rise to their tracks on
-# li. A supply rail of tap and met1
-# lies under each row. A net that reaches more than one channel has a met2
-# riser of its own, on a slot that is mirrored for the two halves.
+# A supply rail of tap and met1 lies under each row. A channel of met1 tracks
+# for the source and drain columns runs from the rail up over the row's
+# diffusion, and each column reaches its track on li. Above the row runs a
+# channel for its gates, which rise to their tracks on li. A net that reaches
+# more than one channel has a met2 riser of its own, on a slot mirrored for
+# the two halves.
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 PORTS  = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
@@ -324,7 +325,7 @@ def draw(record, units=None):
             kit.diffusion_row(canvas, bottom, gates, island.left, island.right)
             width = gates[0].width
 
-            # source and drain columns down to their tracks or the rail
+            # source and drain columns to their tracks, or down to the rail
             for x, net in island.contacts:
                 licons = kit.diff_contact(canvas, x, bottom, bottom + width)
                 if net == SUPPLY[row.kind]:
@@ -413,8 +414,9 @@ def draw(record, units=None):
     # ---- Labels ------------------------------------------------------------
     canvas.label("met1", "VSS", left + TAP_HALF, pair_rail)
     canvas.label("met1", "VDD", right - TAP_HALF, min(p_rails))
-    for net in ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB"):
-        canvas.label("met2", net, risers[net], min(reached[net]))
+    for net in PORTS:
+        if net not in SUPPLY.values():
+            canvas.label("met2", net, risers[net], min(reached[net]))
     below, above = channels["pair"]
     for net in pair_gates:
         canvas.label("met1", net, risers[net], above.y[above.track[net]])
@@ -422,6 +424,4 @@ def draw(record, units=None):
     box = canvas.bbox()
     canvas.shift(-box.left, -box.bottom)
     canvas.finish()
-    canvas.units = [fet.name for _, fet in
-                    (pair for island in placed["pair"] for pair in island.gates) if fet.gate != "VSS"]
     return canvas
