@@ -29,17 +29,24 @@ CELL = "strongarm"
 SUPPLY = {"n": "VSS", "p": "VDD"}
 PORTS  = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
 
+# Riser slots from the centre line. A net of both halves other than TAIL has
+# a riser on each side, so that it crosses HP and HN alike.
 RISER_SLOTS = {
-    "TAIL": 0,
-    "HP": -1, "HN": 1,
-    "DP": -2, "DN": 2,
-    "ON": -3, "OP": 3,
-    "OPB": -4, "ONB": 4,
-    "OUT": -5, "OUTB": 5,
-    "INP": -6, "INN": 6,
-    "CLK": -7, "SAMPLE": 7,
-    "SAMPLEB": 8,
+    "TAIL":    (0,),
+    "HP":      (-1,), "HN":   (1,),
+    "DP":      (-2,), "DN":   (2,),
+    "ON":      (-3,), "OP":   (3,),
+    "OPB":     (-4,), "ONB":  (4,),
+    "OUT":     (-5,), "OUTB": (5,),
+    "INP":     (-6,), "INN":  (6,),
+    "CLK":     (-7, 7),
+    "SAMPLE":  (-8, 8),
+    "SAMPLEB": (-9, 9),
 }
+
+MIRROR = {left: right for left, right in (("HP", "HN"), ("DP", "DN"), ("ON", "OP"), ("OPB", "ONB"),
+                                          ("OUT", "OUTB"), ("INP", "INN"))}
+MIRROR.update({right: left for left, right in MIRROR.items()})
 
 # Track plan, nm
 PITCH        = 400                                  # met1 tracks and met2 risers
@@ -53,6 +60,7 @@ LAST_GAP     = 425          # gate contacts to the next rail when no gate track 
 SIDE         = 2 * TAP_HALF                         # ring side and supply strap, x
 EDGE         = SIDE + kit.DIFF_SPACE + kit.GRID     # frame to the nearest diffusion
 PAD_PITCH    = 2 * kit.PAD_HALF_X + kit.POLY_SPACE  # gate contacts side by side
+PAIR_FACING  = 2 * kit.CONTACT_END + kit.DIFF_SPACE # a DP column to the dummy's column
 
 
 # ============================================================================
@@ -80,6 +88,7 @@ class Row:
     name: str
     kind: str            # "n" or "p"
     islands: list
+    gaps: tuple = ()     # diffusion gaps between islands, default DIFF_SPACE
 
 
 def _nm(value_um):
@@ -135,7 +144,10 @@ def _rows(record, units):
          fet("XBP2", "ON", "logic_p"), "ONB"],
         ["HN", fet("XSP2", "SAMPLEB", "switch_p"), "INN"],
     ]
-    return [Row("pair", "n", pair_row), Row("latch_n", "n", latch_n), Row("logic_n", "n", logic_n),
+    # The pair's two islands stand apart by room for a VSS li strip, which
+    # the DN columns then face as the DP columns face the dummies.
+    pair_gaps = (kit.DIFF_SPACE, 2 * (PAIR_FACING - kit.CONTACT_END), kit.DIFF_SPACE)
+    return [Row("pair", "n", pair_row, pair_gaps), Row("latch_n", "n", latch_n), Row("logic_n", "n", logic_n),
             Row("latch_p", "p", latch_p), Row("logic_p", "p", logic_p)]
 
 
@@ -147,11 +159,11 @@ def _gap(first, second):
     return max(2 * kit.CONTACT_GATE, math.ceil(gap / (2 * kit.GRID)) * 2 * kit.GRID)
 
 
-def _place(islands):
+def _place(islands, gaps=()):
     """Islands of one row from x = 0; returns them and the row's width."""
     x = 0
     placed = []
-    for island in islands:
+    for number, island in enumerate(islands):
         nets, fets = island[0::2], island[1::2]
         if len({fet.width for fet in fets}) != 1:
             raise ValueError(f"island of {', '.join(fet.name for fet in fets)} mixes widths")
@@ -169,8 +181,8 @@ def _place(islands):
                 contacts.append(right + kit.CONTACT_GATE)
         end = contacts[-1] + kit.CONTACT_END
         placed.append(Island(x, end, list(zip(contacts, nets)), gates))
-        x = end + kit.DIFF_SPACE
-    return placed, x - kit.DIFF_SPACE
+        x = end + (gaps[number] if number < len(gaps) else kit.DIFF_SPACE)
+    return placed, end
 
 
 def _moved(islands, dx):
@@ -201,7 +213,7 @@ def _assign(channel, risers, pinned=None, even=()):
     """
     spans = {}
     for net, xs in channel.uses.items():
-        points = list(xs) + ([risers[net]] if net in risers else [])
+        points = list(xs) + risers.get(net, [])
         if len(points) > 1 or net in risers:
             spans[net] = (min(points) - WIRE_END, max(points) + WIRE_END)
     for group in even:
@@ -209,16 +221,47 @@ def _assign(channel, risers, pinned=None, even=()):
         for net in group:
             spans[net] = shared
 
+    # a net of both halves runs as far right as left, so that it couples
+    # alike to HP and HN, DP and DN
+    for net, (low, high) in spans.items():
+        if net not in MIRROR and net not in SUPPLY.values():
+            reach = max(-low, high)
+            spans[net] = (-reach, reach)
+
     track = dict(pinned or {})
-    ends = {}
+    taken = {}
     for net, index in track.items():
-        ends[index] = spans[net][1]
+        taken.setdefault(index, []).append(spans[net])
+
+    def apart(span, other):
+        return span[0] >= other[1] + kit.MET1_SPACE or span[1] <= other[0] - kit.MET1_SPACE
+
+    def free(index, span):
+        return all(apart(span, other) for other in taken.get(index, []))
+
+    # mirrored nets together, on one track where their spans allow and
+    # otherwise on two tracks side by side
+    groups = []
     for net in sorted(set(spans) - set(track), key=lambda net: spans[net]):
+        if any(net in group for group in groups):
+            continue
+        other = MIRROR.get(net)
+        groups.append((net, other) if other in spans and other not in track else (net,))
+    for group in groups:
+        first = spans[group[0]]
+        shared = len(group) == 1 or apart(first, spans[group[1]])
         index = 0
-        while index in ends and ends[index] + kit.MET1_SPACE > spans[net][0]:
+        while True:
+            if shared and all(free(index, spans[net]) for net in group):
+                places = [index] * len(group)
+                break
+            if not shared and free(index, first) and free(index + 1, spans[group[1]]):
+                places = [index, index + 1]
+                break
             index += 1
-        track[net] = index
-        ends[index] = max(ends.get(index, spans[net][1]), spans[net][1])
+        for net, place in zip(group, places):
+            track[net] = place
+            taken.setdefault(place, []).append(spans[net])
 
     reach = {net: [index] for net, index in track.items()}
     for group in even:
@@ -251,29 +294,30 @@ def draw(record, units=None):
     # ---- Rows, x -----------------------------------------------------------
     placed = {}
     for row in rows:
-        islands, width = _place(row.islands)
+        islands, width = _place(row.islands, row.gaps)
         placed[row.name] = _moved(islands, -(width // 2) // kit.GRID * kit.GRID)
     left = min(islands[0].left for islands in placed.values()) - EDGE
     right = max(islands[-1].right for islands in placed.values()) + EDGE
-    risers = {net: slot * PITCH for net, slot in RISER_SLOTS.items()}
+    risers = {net: [slot * PITCH for slot in slots] for net, slots in RISER_SLOTS.items()}
 
     # ---- Channels ----------------------------------------------------------
     channels = {}
     for row in rows:
         supply = SUPPLY[row.kind]
         below, above = Channel({}), Channel({})
+        shielded = row.name == "pair"
         for island in placed[row.name]:
             for x, net in island.contacts:
-                if net != supply:
+                if net != supply or shielded:
                     below.uses.setdefault(net, []).append(x)
             for gate, fet in island.gates:
-                if fet.gate != "VSS":
+                if fet.gate != "VSS" or shielded:
                     above.uses.setdefault(fet.gate, []).append(gate.centre)
         channels[row.name] = (below, above)
     seen = {}
     for below, above in channels.values():
         for channel in (below, above):
-            for net in channel.uses:
+            for net in set(channel.uses) - set(SUPPLY.values()):
                 seen[net] = seen.get(net, 0) + 1
     crossing = {net for net, count in seen.items() if count > 1}
     missing = sorted(crossing - set(risers))
@@ -281,14 +325,17 @@ def draw(record, units=None):
         raise ValueError(f"nets {', '.join(missing)} have no riser slot")
     risers = {net: x for net, x in risers.items() if net in crossing}
 
+    # In the pair's channels each of DP and DN, and each of HP and HN, has
+    # VSS on one side and TAIL or the other net on the other, with one span
+    # for both. The VSS tracks are tied to the dummies.
     positive, negative = units[0], units[1]
     pair_drains = (positive.drain, negative.drain)
     pair_gates = (positive.gate, negative.gate)
     for row in rows:
         below, above = channels[row.name]
         if row.name == "pair":
-            _assign(below, risers, {positive.drain: 0, negative.drain: 1, "TAIL": 2}, [pair_drains])
-            _assign(above, risers, {positive.gate: 0, negative.gate: 1}, [pair_gates])
+            _assign(below, risers, {positive.drain: 0, "TAIL": 1, negative.drain: 2, "VSS": 3}, [pair_drains])
+            _assign(above, risers, {"VSS": 0, positive.gate: 1, negative.gate: 2}, [pair_gates])
         else:
             _assign(below, risers)
             _assign(above, risers)
@@ -330,6 +377,8 @@ def draw(record, units=None):
                 licons = kit.diff_contact(canvas, x, bottom, bottom + width)
                 if net == SUPPLY[row.kind]:
                     canvas.box("li", x - li_half, rail, x + li_half, licons[0])
+                    if net in below.track:
+                        kit.mcon(canvas, x, below.y[below.track[net]])
                 elif net in below.track:
                     y_track = below.y[below.track[net]]
                     ys = [below.y[index] for index in below.reach[net]]
@@ -346,11 +395,21 @@ def draw(record, units=None):
                     if next_rail is None or row.kind != "n":
                         raise ValueError(f"dummy {fet.name} has no VSS rail above it")
                     canvas.box("li", x - li_half, line, x + li_half, next_rail)
+                    if fet.gate in above.track:
+                        kit.mcon(canvas, x, above.y[above.track[fet.gate]])
                 elif fet.gate in above.track:
                     y_track = above.y[above.track[fet.gate]]
                     y_end = max(above.y[index] for index in above.reach[fet.gate])
                     canvas.box("li", x - li_half, line, x + li_half, y_end + li_half)
                     kit.mcon(canvas, x, y_track)
+
+        # VSS strip between the pair's islands, as high as their columns
+        if row.name == "pair":
+            inner, outer = placed[row.name][1], placed[row.name][2]
+            middle = kit.snap((inner.right + outer.left) / 2)
+            height = inner.gates[0][0].width
+            strip_top = kit.licon_rows(bottom, bottom + height)[-1] + kit.LI_PAD_HALF
+            canvas.box("li", middle - li_half, rail, middle + li_half, strip_top)
 
         # implant over the row, npc along its gate contacts
         first, last = placed[row.name][0], placed[row.name][-1]
@@ -371,11 +430,12 @@ def draw(record, units=None):
                 y_track = channel.y[index]
                 canvas.box("met1", low, y_track - WIRE_HALF, high, y_track + WIRE_HALF)
                 if net in risers:
-                    kit.via(canvas, risers[net], y_track)
+                    for x in risers[net]:
+                        kit.via(canvas, x, y_track)
                     reached.setdefault(net, []).append(y_track)
     for net, ys in reached.items():
-        x = risers[net]
-        canvas.box("met2", x - WIRE_HALF, min(ys) - WIRE_END, x + WIRE_HALF, max(ys) + WIRE_END)
+        for x in risers[net]:
+            canvas.box("met2", x - WIRE_HALF, min(ys) - WIRE_END, x + WIRE_HALF, max(ys) + WIRE_END)
 
     # ---- Supply rails, guard ring and wells --------------------------------
     pair_rail, ring_top = rails[0], rails[1]
@@ -416,10 +476,10 @@ def draw(record, units=None):
     canvas.label("met1", "VDD", right - TAP_HALF, min(p_rails))
     for net in PORTS:
         if net not in SUPPLY.values():
-            canvas.label("met2", net, risers[net], min(reached[net]))
+            canvas.label("met2", net, risers[net][0], min(reached[net]))
     below, above = channels["pair"]
     for net in pair_gates:
-        canvas.label("met1", net, risers[net], above.y[above.track[net]])
+        canvas.label("met1", net, risers[net][0], above.y[above.track[net]])
 
     box = canvas.bbox()
     canvas.shift(-box.left, -box.bottom)
