@@ -14,16 +14,20 @@ from temsa.layout.sky130 import CONTACT_GATE, LAYERS
 
 PORTS = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
 NETS = PORTS + ("HP", "HN")
-METAL_LABELS = {LAYERS[f"{metal}.label"] for metal in ("li", "met1", "met2", "met3")}
+METALS = ("met1", "met2", "met3")
 WIRING = ("li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
 def _labels(layout, top):
+    """{text} of the labels that lie on a shape of their own metal."""
     labelled = set()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) in METAL_LABELS:
-            labelled |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    for metal in METALS:
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal])))
+        for shape in top.shapes(layout.layer(*LAYERS[f"{metal}.label"])).each():
+            point = shape.text.trans.disp
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if shape.is_text() and not (spot & drawn).is_empty():
+                labelled.add(shape.text_string)
     return labelled
 
 

@@ -206,10 +206,11 @@ class Channel:
 
 
 def _assign(channel, risers, pinned=None, even=()):
-    """Tracks of one channel by the left-edge rule, pinned nets first.
+    """Tracks of one channel by the left-edge rule, pinned nets first and
+    mirrored nets as pairs.
 
     even lists groups of nets that get one span, the union of theirs, and
-    whose li all run to the farthest track of the group.
+    whose li all run across every track of the group.
     """
     spans = {}
     for net, xs in channel.uses.items():
