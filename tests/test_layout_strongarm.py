@@ -154,7 +154,9 @@ def test_dummies_take_the_input_size(cell, record):
 # ============================================================================
 
 def test_shortened_unit_draws(tmp_path, record):
-    units = comparator.shortened(comparator.input_units(record), record.kit)
+    units = comparator.input_units(record)
+    first = units[0]
+    units = [comparator.Unit(first.name, first.gate, first.drain, first.w, record.kit.min_length)] + units[1:]
     path = _write(strongarm.draw(record, units), tmp_path)
     layout, top = gds_probe.read(path)
     assert guardring.check_file(path) == []

@@ -78,7 +78,8 @@ def test_good_record_writes_cell(tmp_path):
     folder = tmp_path / "out"
     written = write_cells("sky130", folder)
     assert [path.name for path in written] == ["bitcell_6t.spice", "bitcell_8t.spice",
-                                               "bitcell_10t.spice", "replica_8t.spice", "bitcell_stack.spice"]
+                                               "bitcell_10t.spice", "replica_8t.spice", "bitcell_stack.spice",
+                                               "strongarm.spice"]
     assert (folder / "bitcell_8t.spice").is_file()
 
 
