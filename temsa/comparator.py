@@ -40,11 +40,11 @@ MAX_UNIT_WIDTH = 10.0      # um
 
 # ---- Offset bench ----------------------------------------------------------
 
-PERIOD        = 3e-9       # s, one decision
+PERIOD        = 4e-9       # s, one decision
 SAMPLE_RISE   = 0.1e-9     # s, switches close, after the reset has begun
 SAMPLE_WIDTH  = 1.28e-9    # s
 CLOCK_DELAY   = 0.1e-9     # s, switches open to the clock
-CLOCK_WIDTH   = 1.28e-9    # s
+CLOCK_WIDTH   = 2.28e-9    # s
 EDGE          = 20e-12     # s
 SPAN          = 0.040      # V, ramp from -SPAN to SPAN
 CYCLES        = 41         # decisions on the ramp
