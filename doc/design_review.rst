@@ -46,8 +46,14 @@ would not hold, and low where only run time is at stake.
      - detector swing from 0.25 to 0.4 VDD, eight steps within VDD / 2
      - short bench rbl_step and the offset design run at the count-8 common
        mode; the engine holds the largest step under vdd / 16 at every
-       corner on whole cells (118.1 mV at ff_hot against 123.8 mV)
-     - engine part done; open, column not built
+       corner on whole cells (118.1 mV at ff_hot against 123.8 mV); the
+       comparator's design run at ss_cold and ff_hot takes its k = 7 common
+       mode at vdd less 7.5 steps of vdd / 16 (section 4 of the StrongARM
+       comparator datasheet)
+     - engine part done; open: at ss_cold the comparator does not decide at
+       that common mode (0.861 V), and decides only from about 1.0 V, with
+       its held inputs 85 to 155 mV under the lines, because both halves of
+       each switch are near threshold there; column not built
    * - R4
      - medium
      - loop under 15 % of the window at ff_hot, M7 100 mV over threshold at
@@ -70,12 +76,16 @@ would not hold, and low where only run time is at stake.
        the column
    * - R6
      - medium
-     - Q and QB labelled in bitcell_8t and Q in replica_8t, RBL, TBL and
-       REFBL in cim_column, every patch fault with a build
-     - ``tests/test_layout.py`` reads the labels from the built GDS, and the
-       short and sharing benches force and probe ``xhq.q`` and ``xa0.q`` on
-       the extracted netlists in ``signoff run``
-     - cells done; column labels open
+     - Q and QB labelled in bitcell_8t and Q in replica_8t, HP and HN in
+       strongarm, RBL, TBL and REFBL in cim_column, every patch fault with a
+       build, the comparator's input units at 0.50 um, over twice the
+       minimum
+     - ``tests/test_layout.py`` and ``tests/test_layout_strongarm.py`` read
+       the labels from the built GDS; the short and sharing benches force
+       and probe ``xhq.q`` and ``xa0.q`` on the extracted netlists in
+       ``signoff run``; the short-input fault rebuilds the netlist and the
+       layout with ``make cells layout``
+     - cells and comparator done; column labels open
    * - R7
      - medium
      - agreement check after both sign-off runs, failing on a missing report
@@ -138,10 +148,12 @@ its findings came from a simulation.
        20 fF held per side standing in for the comparator): the held inputs
        move by 8 to 27 uV from the switches' opening to a clock 100 ps
        later, at every corner, against 1 mV
-     - design run done; the switches of the run lag lines that fall at
-       about 3 V/ns by 0.3 to 0.5 V at the opening, so the switches, the
-       comparator and the whole loop come with the strongarm and cim_column
-       issues
+     - design run done; the strongarm cell now carries the switches
+       (1.5 / 0.15 and 3.0 / 0.15 um) and a 40 fF held capacitor per side,
+       and the offset bench drives it through them; at ss_cold and the k = 7
+       common mode the switches do not bring the held nodes to the lines
+       within the 1.3 ns sampling window (R3), and the loop with falling
+       lines comes with the cim_column issue
    * - R13
      - high
      - M7 and M8 sized against the read-port mismatch first; the tracking
@@ -159,16 +171,21 @@ its findings came from a simulation.
        whole: 9 mV plus the root sum of 15 and 12 mV gives 28.2 mV against
        30 mV on SKY130, and 7.5 mV plus that of 12 and 10 mV gives 23.1 mV
        against 25 mV on SG13G2
-     - plan arithmetic; the offset row of the strongarm issue and the
-       column's mismatch run at k = 7 of the cim_column issue measure the
-       terms
-     - arithmetic only; not built yet
+     - plan arithmetic; the offset row of ``signoff run`` on the extracted
+       comparator and the column's mismatch run at k = 7 of the cim_column
+       issue measure the terms
+     - offset measured (OFFSET_ROW at tt, against the 15 mV design target,
+       section 4 of the StrongARM comparator datasheet); the column's term
+       is not built yet
    * - R15
      - low
      - 40 samples at tt at both common modes, each flip point from one
        transient on a slow ramp; ss_cold and ff_hot as a design run
-     - offset bench and its time per corner, strongarm issue
-     - not built yet
+     - offset bench, 40 samples at tt in ``signoff run``, about 31 s of one
+       core per sample on the extracted comparator (section 7 of the
+       StrongARM comparator datasheet); ss_cold and ff_hot from ``signoff
+       sim ... --corner``
+     - done
 
 3. Cases of the outside review and of the bitcell work
 ======================================================
@@ -202,9 +219,10 @@ one finding of its own (B1). The table says how the plan now handles each.
        see the same switch and held capacitance, which replaces the clocked
        REFBL dummy.
      - offset bench through the switches and their held capacitance, from
-       40 fF and 80 fF lines, strongarm issue
-     - not built yet, rule in the comparator_offset row of
-       ``signoff/pending``
+       40 fF and 80 fF lines, in ``signoff run``
+     - done for the comparator; the kickback moves the held nodes by 132 to
+       488 mV and their difference by under 8 mV (schematic, nominal
+       models), and the bitlines are not on the bench
    * - 3
      - high
      - Read-port mismatch was missing from the decision margin. It is the
@@ -219,9 +237,9 @@ one finding of its own (B1). The table says how the plan now handles each.
      - medium
      - Comparator offset was never checked near VDD. It is taken at the
        k = 0 and k = 7 common modes and the worse is reported.
-     - offset bench at both common modes, strongarm issue
-     - not built yet, rule in the comparator_offset row of
-       ``signoff/pending``
+     - offset bench at both common modes in ``signoff run``, the worse of
+       the two per sample
+     - done at tt; the k = 0 common mode sets the row
    * - B1
      - high
      - RBL was lifted by the wordline edge through a long M7 (9.79 um). M7

@@ -13,6 +13,8 @@ The first blocks, the 8T bitcell and its timing replica, are built for each kit 
 
 `temsa size` writes the sizing record; each committed record was written by it with seed 130, as the documents Sizing refinement on SKY130 and Sizing refinement on SG13G2 in doc/ describe. It scores the read port on a bench of whole cells (eight bitcell_8t against eight replica_8t) and on mismatch samples of the read stack. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation, and `python -m temsa.readruns --kit sky130` repeats the read-port runs of the record for the datasheet.
 
+The column's StrongARM comparator, with its isolation switches and held capacitors, is built on SKY130 from its own record (sizing/strongarm_sky130.toml) into a netlist, the offset bench and a layout whose input pair sits in a closed substrate guard ring. `python -m temsa.guardring build/gds/sky130/strongarm.gds` is the project's own check of that ring, and `python -m temsa.comparator_runs --kit sky130` repeats the comparator's design runs for its datasheet (doc: StrongARM comparator on SKY130).
+
 `make doc` writes these outputs to doc/. The rest of the column is not built yet, and signoff/pending lists every open item.
 
 ## 1. Tools
@@ -40,7 +42,7 @@ To run the tests on a fresh machine:
 
     python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && python -m pytest -q -rx
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts and runs `signoff run` on signoff/cim_column_sky130.toml and signoff/cim_column_sg13g2.toml.
+CI runs `.ci/run`, which installs what it uses, runs the tests, builds the netlists and layouts, runs the own layout checks (LU.b and wide-line spacing on SG13G2, the guard ring on SKY130) and runs `signoff run` on signoff/cim_column_sky130.toml and signoff/cim_column_sg13g2.toml.
 
 ## 3. Layout of the repository
 
@@ -48,7 +50,7 @@ The folders are used as follows.
 
 | path | contents |
 |---|---|
-| sizing/ | sizing records, one per kit |
+| sizing/ | sizing records, one per kit, and the comparator's record |
 | temsa/ | measurements, record reader, netlist writer and layout generators |
 | cells/ | cell templates, the generator and the generated netlists per kit |
 | benches/ | bench templates, generated benches per kit and their post scripts |
