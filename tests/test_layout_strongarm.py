@@ -44,12 +44,8 @@ def _row(layout, top):
     return [(device.net, device.box) for device in sorted(devices, key=lambda device: device.box[0])]
 
 
-def _wiring_in_ring(layout, top, points):
-    """li and met1 area in nm2, inside the guard ring's hole, of the net
-    under each li point (um)."""
-    holes = guardring.rings(guardring.substrate_tie(layout, top))
-    assert len(holes) == 1
-    hole = holes[0][0]
+def _connectivity(layout, top):
+    """LayoutToNetlist of the wiring layers and their regions."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in WIRING}
     for name in WIRING:
@@ -58,6 +54,16 @@ def _wiring_in_ring(layout, top, points):
         l2n.connect(regions[low], regions[cut])
         l2n.connect(regions[cut], regions[high])
     l2n.extract_netlist()
+    return l2n, regions
+
+
+def _wiring_in_ring(layout, top, points):
+    """li and met1 area in nm2, inside the guard ring's hole, of the net
+    under each li point (um)."""
+    holes = guardring.rings(guardring.substrate_tie(layout, top))
+    assert len(holes) == 1
+    hole = holes[0][0]
+    l2n, regions = _connectivity(layout, top)
 
     areas = []
     for point in points:
@@ -147,6 +153,45 @@ def test_dummies_take_the_input_size(cell, record):
     for box in (row[0], row[-1]):
         assert box.width() * layout.dbu == pytest.approx(size.l)
         assert box.height() * layout.dbu == pytest.approx(size.w)
+
+
+def test_mirrored_ports_carry_equal_wiring(cell):
+    # li, met1 and met2 of each port against its mirror image, from the
+    # met2 label of each
+    _, layout, top = cell
+    l2n, regions = _connectivity(layout, top)
+    index = layout.layer(*LAYERS["met2.label"])
+    points = {shape.text_string: shape.dtext.position() for shape in top.shapes(index).each() if shape.is_text()}
+
+    def areas(text):
+        net = l2n.probe_net(regions["met2"], points[text])
+        assert net is not None, f"no met2 under {text}"
+        return [l2n.shapes_of_net(net, regions[name], True).area() for name in ("li", "met1", "met2")]
+
+    for first, second in (("INP", "INN"), ("OUT", "OUTB")):
+        assert min(areas(first)) > 0
+        assert areas(first) == areas(second)
+
+
+# ============================================================================
+# Channel stacks
+# ============================================================================
+
+def test_crossing_pair_lies_between_shields():
+    spans = {"ON": (-1690, 1360), "OP": (-1360, 1690), "CLK": (-2960, 2960)}
+    assert strongarm._stack(spans, "VSS", True) == [("CLK",), ("VSS",), ("ON",), ("OP",), ("VSS",)]
+    assert strongarm._stack(spans, "VSS", False) == [("VSS",), ("ON",), ("OP",), ("VSS",), ("CLK",)]
+
+
+def test_crossing_pairs_nest():
+    spans = {"OP": (-1360, 1690), "ON": (-1690, 1360), "OUT": (-2160, 1150), "OUTB": (-1150, 2160)}
+    assert strongarm._stack(spans, "VDD", True) == [("VDD",), ("ON",), ("OUT",), ("OUTB",), ("OP",), ("VDD",)]
+
+
+def test_pair_apart_shares_a_track():
+    spans = {"HP": (-2990, -240), "HN": (240, 2990), "CLK": (-2960, 2960)}
+    stack = strongarm._stack(spans, "VSS", True)
+    assert sorted(stack) == [("CLK",), ("HP", "HN")]
 
 
 # ============================================================================

@@ -24,7 +24,8 @@ CELL = "strongarm"
 # diffusion, and each column reaches its track on li. Above the row runs a
 # channel for its gates, which rise to their tracks on li. A net that reaches
 # more than one channel has a met2 riser of its own, on a slot mirrored for
-# the two halves.
+# the two halves. Where a mirrored pair has to cross in a channel, its two
+# tracks lie between supply shields. Supply straps run on both sides.
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 PORTS  = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
@@ -35,7 +36,7 @@ RISER_SLOTS = {
     "TAIL":    (0,),
     "HP":      (-1,), "HN":   (1,),
     "DP":      (-2,), "DN":   (2,),
-    "ON":      (-3,), "OP":   (3,),
+    "OP":      (-3,), "ON":   (3,),
     "OPB":     (-4,), "ONB":  (4,),
     "OUT":     (-5,), "OUTB": (5,),
     "INP":     (-6,), "INN":  (6,),
@@ -89,6 +90,7 @@ class Row:
     kind: str            # "n" or "p"
     islands: list
     gaps: tuple = ()     # diffusion gaps between islands, default DIFF_SPACE
+    strip: bool = False  # supply li strip mirroring the centre island's supply column
 
 
 def _nm(value_um):
@@ -114,12 +116,14 @@ def _rows(record, units):
         [third.drain, pair[2], "TAIL", pair[3], fourth.drain],
         ["VSS", fet("XD2", "VSS", "input"), "VSS"],
     ]
+    # The tail device cannot be mirrored, so it stands between the held
+    # capacitors' VSS columns, away from the latch.
     latch_n = [
+        ["DP", fet("XLN1", "OP", "latch_n"), "ON"],
         ["VSS", fet("XC1", "HP", "hold"), "VSS"],
-        ["ON", fet("XLN1", "OP", "latch_n"), "DP"],
         ["TAIL", fet("XT", "CLK", "tail"), "VSS"],
-        ["DN", fet("XLN2", "ON", "latch_n"), "OP"],
         ["VSS", fet("XC2", "HN", "hold"), "VSS"],
+        ["OP", fet("XLN2", "ON", "latch_n"), "DN"],
     ]
     logic_n = [
         ["INP", fet("XSN1", "SAMPLE", "switch_n"), "HP"],
@@ -147,8 +151,14 @@ def _rows(record, units):
     # The pair's two islands stand apart by room for a VSS li strip, which
     # the DN columns then face as the DP columns face the dummies.
     pair_gaps = (kit.DIFF_SPACE, 2 * (PAIR_FACING - kit.CONTACT_END), kit.DIFF_SPACE)
-    return [Row("pair", "n", pair_row, pair_gaps), Row("latch_n", "n", latch_n), Row("logic_n", "n", logic_n),
-            Row("latch_p", "p", latch_p), Row("logic_p", "p", logic_p)]
+
+    # The SAMPLEB inverter's devices have their SAMPLEB column on the centre
+    # line, and a supply li strip mirrors their supply column.
+    inverter = _nm(record.devices["logic_n"].l)
+    logic_gaps = (kit.DIFF_SPACE, kit.DIFF_SPACE + 2 * kit.CONTACT_GATE + inverter, kit.DIFF_SPACE)
+    return [Row("pair", "n", pair_row, pair_gaps), Row("latch_n", "n", latch_n),
+            Row("logic_n", "n", logic_n, logic_gaps, True), Row("latch_p", "p", latch_p),
+            Row("logic_p", "p", logic_p, logic_gaps, True)]
 
 
 def _gap(first, second):
@@ -199,19 +209,21 @@ def _moved(islands, dx):
 @dataclass
 class Channel:
     uses: dict           # net: [x] of the terminals that reach the channel
-    track: dict = None   # net: track index
+    track: dict = None   # net: track index, the guard left out
     span: dict = None    # net: (left, right) of its met1
     reach: dict = None   # net: track indices that its li runs across
+    guard: str = None    # supply net of the shield tracks
+    shields: list = None # track indices of the shield tracks
+    legs: bool = False   # shields joined to a rail by met1 at their ends
+    count: int = 0
     y: list = None       # track centres
 
 
-def _assign(channel, risers, pinned=None, even=()):
-    """Tracks of one channel by the left-edge rule, pinned nets first and
-    mirrored nets as pairs.
+def _apart(span, other):
+    return span[0] >= other[1] + kit.MET1_SPACE or span[1] <= other[0] - kit.MET1_SPACE
 
-    even lists groups of nets that get one span, the union of theirs, and
-    whose li all run across every track of the group.
-    """
+
+def _spans(channel, risers, even):
     spans = {}
     for net, xs in channel.uses.items():
         points = list(xs) + risers.get(net, [])
@@ -228,52 +240,90 @@ def _assign(channel, risers, pinned=None, even=()):
         if net not in MIRROR and net not in SUPPLY.values():
             reach = max(-low, high)
             spans[net] = (-reach, reach)
+    return spans
 
-    track = dict(pinned or {})
-    taken = {}
-    for net, index in track.items():
-        taken.setdefault(index, []).append(spans[net])
 
-    def apart(span, other):
-        return span[0] >= other[1] + kit.MET1_SPACE or span[1] <= other[0] - kit.MET1_SPACE
+def _left_edge(spans):
+    """Tracks by the left-edge rule, each pair of mirrored nets on one track."""
+    taken = []
 
     def free(index, span):
-        return all(apart(span, other) for other in taken.get(index, []))
+        return index >= len(taken) or all(_apart(span, other) for other in taken[index])
 
-    # mirrored nets together, on one track where their spans allow and
-    # otherwise on two tracks side by side
     groups = []
-    for net in sorted(set(spans) - set(track), key=lambda net: spans[net]):
+    for net in sorted(spans, key=lambda net: spans[net]):
         if any(net in group for group in groups):
             continue
         other = MIRROR.get(net)
-        groups.append((net, other) if other in spans and other not in track else (net,))
+        groups.append((net, other) if other in spans else (net,))
+    tracks = []
     for group in groups:
-        first = spans[group[0]]
-        shared = len(group) == 1 or apart(first, spans[group[1]])
         index = 0
-        while True:
-            if shared and all(free(index, spans[net]) for net in group):
-                places = [index] * len(group)
-                break
-            if not shared and free(index, first) and free(index + 1, spans[group[1]]):
-                places = [index, index + 1]
-                break
+        while not all(free(index, spans[net]) for net in group):
             index += 1
-        for net, place in zip(group, places):
-            track[net] = place
-            taken.setdefault(place, []).append(spans[net])
+        while len(taken) <= index:
+            taken.append([])
+            tracks.append(())
+        taken[index].extend(spans[net] for net in group)
+        tracks[index] += group
+    return tracks
 
+
+def _stack(spans, guard, above):
+    """Tracks of a channel from the bottom, each a tuple of nets.
+
+    Two mirrored nets whose spans overlap cannot share a track. They take
+    two tracks between shields of the guard net, nested when there are
+    more such pairs, so that each sees the same neighbours as its mirror
+    image. The shields lie next to the rail that they are joined to.
+    """
+    crossing = sorted({tuple(sorted((net, MIRROR[net]))) for net in spans
+                       if MIRROR.get(net) in spans and not _apart(spans[net], spans[MIRROR[net]])})
+    inside = {net for pair in crossing for net in pair}
+    tracks = _left_edge({net: span for net, span in spans.items() if net not in inside and net != guard})
+    if not crossing:
+        return tracks
+    block = [(pair[0],) for pair in crossing] + [(pair[1],) for pair in reversed(crossing)]
+    shielded = [(guard,)] + block + [(guard,)]
+    return tracks + shielded if above else shielded + tracks
+
+
+def _assign(channel, risers, guard, above, order=None, even=()):
+    """Tracks of one channel, from order where given.
+
+    even lists groups of nets that get one span, the union of theirs, and
+    whose li all run across every track of the group. Nets between the
+    first and the last shield run their li across all the tracks between,
+    so that each crosses the same nets as its mirror image.
+    """
+    spans = _spans(channel, risers, even)
+    order = order or _stack(spans, guard, above)
+    track = {net: index for index, nets in enumerate(order) for net in nets if net != guard}
+    shields = [index for index, nets in enumerate(order) if guard in nets]
     reach = {net: [index] for net, index in track.items()}
+    if shields:
+        inner = list(range(shields[0] + 1, shields[-1]))
+        for net in track:
+            if track[net] in inner:
+                reach[net] = inner
+        ends = [abs(end) for net in track if track[net] in inner for end in spans[net]]
+        half = max(ends) + kit.MET1_SPACE + 2 * WIRE_HALF
+        own = spans.get(guard)
+        if own:
+            half = max(half, -own[0], own[1])
+        spans[guard] = (-half, half)
     for group in even:
         for net in group:
-            reach[net] = [track[other] for other in group]
+            reach[net] = sorted({index for other in group for index in reach[other]})
+    missing = sorted(set(spans) - set(track) - {guard})
+    if missing:
+        raise ValueError(f"nets {', '.join(missing)} have no track")
+
     channel.track, channel.span, channel.reach = track, spans, reach
+    channel.guard, channel.shields = guard, shields
+    channel.legs = bool(shields) and guard not in channel.uses
+    channel.count = len(order)
     return channel
-
-
-def _count(channel):
-    return max(channel.track.values()) + 1 if channel.track else 0
 
 
 # ============================================================================
@@ -326,20 +376,24 @@ def draw(record, units=None):
         raise ValueError(f"nets {', '.join(missing)} have no riser slot")
     risers = {net: x for net, x in risers.items() if net in crossing}
 
-    # In the pair's channels each of DP and DN, and each of HP and HN, has
-    # VSS on one side and TAIL or the other net on the other, with one span
-    # for both. The VSS tracks are tied to the dummies.
+    # In the pair's channels DP and DN, and HP and HN, take one span and
+    # lie between VSS shields, with TAIL between the drains. The shields
+    # are tied to the dummies.
     positive, negative = units[0], units[1]
     pair_drains = (positive.drain, negative.drain)
     pair_gates = (positive.gate, negative.gate)
-    for row in rows:
+    for number, row in enumerate(rows):
         below, above = channels[row.name]
+        supply = SUPPLY[row.kind]
+        guard = SUPPLY[rows[min(number + 1, len(rows) - 1)].kind]
         if row.name == "pair":
-            _assign(below, risers, {positive.drain: 0, "TAIL": 1, negative.drain: 2, "VSS": 3}, [pair_drains])
-            _assign(above, risers, {"VSS": 0, positive.gate: 1, negative.gate: 2}, [pair_gates])
+            _assign(below, risers, supply, False,
+                    [("VSS",), (positive.drain,), ("TAIL",), (negative.drain,), ("VSS",)], [pair_drains + ("TAIL",)])
+            _assign(above, risers, guard, True,
+                    [("VSS",), (positive.gate,), (negative.gate,), ("VSS",)], [pair_gates])
         else:
-            _assign(below, risers)
-            _assign(above, risers)
+            _assign(below, risers, supply, False)
+            _assign(above, risers, guard, True)
         for channel in (below, above):
             for net, (low, high) in channel.span.items():
                 if low - kit.MET1_SPACE < left + SIDE or high + kit.MET1_SPACE > right - SIDE:
@@ -351,13 +405,13 @@ def draw(record, units=None):
     for row in rows:
         below, above = channels[row.name]
         rails.append(y)
-        below.y = [y + FIRST_TRACK + index * PITCH for index in range(_count(below))]
+        below.y = [y + FIRST_TRACK + index * PITCH for index in range(below.count)]
         height = max(gate.width for island in placed[row.name] for gate, _ in island.gates)
         bottom = y + FIRST_TRACK
         if below.y:
             bottom = max(bottom, below.y[-1] + TRACK_TOP - height)
         line = bottom + height + GATE_LINE
-        above.y = [line + index * PITCH for index in range(_count(above))]
+        above.y = [line + index * PITCH for index in range(above.count)]
         bottoms.append(bottom)
         lines.append(line)
         y = above.y[-1] + FIRST_TRACK if above.y else line + LAST_GAP
@@ -378,8 +432,9 @@ def draw(record, units=None):
                 licons = kit.diff_contact(canvas, x, bottom, bottom + width)
                 if net == SUPPLY[row.kind]:
                     canvas.box("li", x - li_half, rail, x + li_half, licons[0])
-                    if net in below.track:
-                        kit.mcon(canvas, x, below.y[below.track[net]])
+                    if net in below.uses:
+                        for index in below.shields:
+                            kit.mcon(canvas, x, below.y[index])
                 elif net in below.track:
                     y_track = below.y[below.track[net]]
                     ys = [below.y[index] for index in below.reach[net]]
@@ -396,8 +451,9 @@ def draw(record, units=None):
                     if next_rail is None or row.kind != "n":
                         raise ValueError(f"dummy {fet.name} has no VSS rail above it")
                     canvas.box("li", x - li_half, line, x + li_half, next_rail)
-                    if fet.gate in above.track:
-                        kit.mcon(canvas, x, above.y[above.track[fet.gate]])
+                    if fet.gate in above.uses:
+                        for index in above.shields:
+                            kit.mcon(canvas, x, above.y[index])
                 elif fet.gate in above.track:
                     y_track = above.y[above.track[fet.gate]]
                     y_end = max(above.y[index] for index in above.reach[fet.gate])
@@ -412,6 +468,16 @@ def draw(record, units=None):
             strip_top = kit.licon_rows(bottom, bottom + height)[-1] + kit.LI_PAD_HALF
             canvas.box("li", middle - li_half, rail, middle + li_half, strip_top)
 
+        # supply strip opposite the centre island's supply column
+        if row.strip:
+            centre = placed[row.name][len(placed[row.name]) // 2]
+            (first, net), (second, supply) = centre.contacts
+            if first != 0 or supply != SUPPLY[row.kind]:
+                raise ValueError(f"centre island of row {row.name} is not on the centre line")
+            height = centre.gates[0][0].width
+            strip_top = kit.licon_rows(bottom, bottom + height)[-1] + kit.LI_PAD_HALF
+            canvas.box("li", -second - li_half, rail, -second + li_half, strip_top)
+
         # implant over the row, npc along its gate contacts
         first, last = placed[row.name][0], placed[row.name][-1]
         height = max(gate.width for island in placed[row.name] for gate, _ in island.gates)
@@ -422,10 +488,12 @@ def draw(record, units=None):
         xs = [gate.centre for island in placed[row.name] for gate, _ in island.gates]
         canvas.box("npc", xs[0] - npc, line - npc, xs[-1] + npc, line + npc)
 
-    # ---- Tracks and risers -------------------------------------------------
+    # ---- Tracks, shields and risers ----------------------------------------
     reached = {}
-    for row in rows:
-        for channel in channels[row.name]:
+    for number, row in enumerate(rows):
+        below, above = channels[row.name]
+        joins = (rails[number], rails[number + 1] if number + 1 < len(rows) else top_rail)
+        for channel, join in zip((below, above), joins):
             for net, index in channel.track.items():
                 low, high = channel.span[net]
                 y_track = channel.y[index]
@@ -434,9 +502,35 @@ def draw(record, units=None):
                     for x in risers[net]:
                         kit.via(canvas, x, y_track)
                     reached.setdefault(net, []).append(y_track)
-    for net, ys in reached.items():
+            if not channel.shields:
+                continue
+            low, high = channel.span[channel.guard]
+            for index in channel.shields:
+                canvas.box("met1", low, channel.y[index] - WIRE_HALF, high, channel.y[index] + WIRE_HALF)
+            if channel.legs:
+                ys = [channel.y[index] for index in channel.shields] + [join]
+                for x in (low, high - 2 * WIRE_HALF):
+                    canvas.box("met1", x, min(ys) - WIRE_HALF, x + 2 * WIRE_HALF, max(ys) + WIRE_HALF)
+
+    # Mirrored risers run alike, and none ends between the shields of a
+    # channel, so that each crosses the same tracks as its mirror image.
+    extent = {net: [min(ys), max(ys)] for net, ys in reached.items()}
+    for net, other in MIRROR.items():
+        if net in extent and other in extent:
+            extent[net] = [min(extent[net][0], extent[other][0]), max(extent[net][1], extent[other][1])]
+    for below, above in channels.values():
+        for channel in (below, above):
+            if not channel.shields:
+                continue
+            first, last = channel.y[channel.shields[0]], channel.y[channel.shields[-1]]
+            for ends in extent.values():
+                if first < ends[0] < last:
+                    ends[0] = first
+                if first < ends[1] < last:
+                    ends[1] = last
+    for net, (low, high) in extent.items():
         for x in risers[net]:
-            canvas.box("met2", x - WIRE_HALF, min(ys) - WIRE_END, x + WIRE_HALF, max(ys) + WIRE_END)
+            canvas.box("met2", x - WIRE_HALF, low - WIRE_END, x + WIRE_HALF, high + WIRE_END)
 
     # ---- Supply rails, guard ring and wells --------------------------------
     pair_rail, ring_top = rails[0], rails[1]
@@ -444,6 +538,7 @@ def draw(record, units=None):
         implant = "psdm" if row.kind == "n" else "nsdm"
         kit.tap_row(canvas, left, right, rail, implant)
         canvas.box("met1", left, rail - TAP_HALF, right, rail + TAP_HALF)
+    canvas.box("met1", left, top_rail - TAP_HALF, right, top_rail + TAP_HALF)
 
     # Ring sides from the pair's rail to the next, tap and li along their
     # whole length so that the merged tie has one hole around the pair
@@ -463,11 +558,15 @@ def draw(record, units=None):
             if index % 2 == 0:
                 kit.mcon(canvas, centre, y_cut)
 
-    # VSS strap on the left over the n rows, VDD strap on the right over the p rows
+    # VSS straps over the n rows and VDD straps over the p rows, on both
+    # sides so that the two halves see the same supplies
     n_rails = [rail for row, rail in zip(rows, rails) if row.kind == "n"]
     p_rails = [rail for row, rail in zip(rows, rails) if row.kind == "p"]
-    canvas.box("met1", left, min(n_rails), left + SIDE, max(n_rails))
-    canvas.box("met1", right - SIDE, min(p_rails), right, max(p_rails))
+    top = n_rails if rows[-1].kind == "n" else p_rails
+    top.append(top_rail)
+    for side in (left, right - SIDE):
+        canvas.box("met1", side, min(n_rails), side + SIDE, max(n_rails))
+        canvas.box("met1", side, min(p_rails), side + SIDE, max(p_rails))
 
     well_bottom = min(p_rails) - TAP_HALF - kit.NWELL_NTAP
     canvas.box("nwell", left - kit.NWELL_NTAP, well_bottom, right + kit.NWELL_NTAP, top_rail)
