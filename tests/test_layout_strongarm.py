@@ -222,6 +222,14 @@ def test_three_units_are_refused(record):
         strongarm.draw(record, units)
 
 
+def test_risers_on_one_slot_must_not_overlap(record, monkeypatch):
+    # HP on TAIL's slot runs past the bottom of TAIL's riser
+    slots = dict(strongarm.RISER_SLOTS, HP=(0,))
+    monkeypatch.setattr(strongarm, "RISER_SLOTS", slots)
+    with pytest.raises(ValueError, match="overlap on one slot"):
+        strongarm.draw(record)
+
+
 def test_unequal_unit_widths_are_refused(record):
     units = comparator.input_units(record)
     wider = [units[0], replace(units[1], w=units[1].w + 0.5)] + units[2:]

@@ -30,19 +30,22 @@ CELL = "strongarm"
 SUPPLY = {"n": "VSS", "p": "VDD"}
 PORTS  = ("INP", "INN", "SAMPLE", "CLK", "OUT", "OUTB", "VDD", "VSS")
 
-# Riser slots from the centre line. A net of both halves other than TAIL has
-# a riser on each side, so that it crosses HP and HN alike.
+# Riser slots from the centre line. TAIL and CLK share the centre slot at
+# different heights. Any other net of both halves has a riser on each side,
+# so that it crosses HP and HN alike. INP and INN take the outer slots with
+# one slot left free, away from CLK and the sampling nets, because a kick on
+# the lines reaches the held nodes while the latch decides.
 RISER_SLOTS = {
     "TAIL":    (0,),
+    "CLK":     (0,),
     "HP":      (-1,), "HN":   (1,),
     "DP":      (-2,), "DN":   (2,),
     "OP":      (-3,), "ON":   (3,),
     "OPB":     (-4,), "ONB":  (4,),
     "OUT":     (-5,), "OUTB": (5,),
-    "INP":     (-6,), "INN":  (6,),
-    "CLK":     (-7, 7),
-    "SAMPLE":  (-8, 8),
-    "SAMPLEB": (-9, 9),
+    "SAMPLE":  (-6, 6),
+    "SAMPLEB": (-7, 7),
+    "INP":     (-9,), "INN":  (9,),
 }
 
 MIRROR = {left: right for left, right in (("HP", "HN"), ("DP", "DN"), ("ON", "OP"), ("OPB", "ONB"),
@@ -528,8 +531,14 @@ def draw(record, units=None):
                     ends[0] = first
                 if first < ends[1] < last:
                     ends[1] = last
+    drawn = {}
     for net, (low, high) in extent.items():
         for x in risers[net]:
+            for other, (below_end, above_end) in drawn.get(x, []):
+                if low - WIRE_END < above_end + WIRE_END + kit.MET2_SPACE and \
+                        below_end - WIRE_END < high + WIRE_END + kit.MET2_SPACE:
+                    raise ValueError(f"risers of {net} and {other} overlap on one slot")
+            drawn.setdefault(x, []).append((net, (low, high)))
             canvas.box("met2", x - WIRE_HALF, low - WIRE_END, x + WIRE_HALF, high + WIRE_END)
 
     # ---- Supply rails, guard ring and wells --------------------------------
