@@ -112,7 +112,7 @@ past the clock phase.
 =========
 
 The cell is drawn by ``temsa/layout/strongarm.py`` on the project's own
-device primitives and measures LAYOUT_SIZE. It is five device rows, from the
+device primitives and measures 8.92 um by 27.915 um (249.0 um2). It is five device rows, from the
 bottom: the input pair in its guard ring, the tail with the latch nfets and
 held capacitors, the switch nfets with the logic nfets, the reset and latch
 pfets, and the switch pfets with the logic pfets. It is routed by hand on
@@ -127,12 +127,68 @@ it, encloses the row and its dummies and nothing else. Every unit is drawn at
 the length of its own record entry, so the short-input fault draws a legal
 layout.
 
-COUPLING_TEXT
+The two halves are mirrored about the vertical centre line. Nets that reach
+more than one channel rise on met2 slots mirrored for the two halves, and
+where a mirrored pair must cross in a channel its tracks lie between supply
+shields. The extracted couplings of each mirrored pair (HP and HN, DP and DN,
+OP and ON, OPB and ONB, OUT and OUTB, INP and INN) to any other net agree
+within 0.033 fF, and their totals within 0.022 fF. The layout's first draft
+had 0.70 and 0.54 fF from CLK to OP and ON and 0.73 and 0.16 fF from OUTB to
+OP and from OUT to ON, which gave the extracted comparator -4.66 mV of offset
+at k = 0 with nominal models, against +0.56 mV on the schematic. The drawn
+cell gives +2.00 mV at k = 0 and +0.62 mV at k = 7 (bisection, tt). With the
+mirrored net names swapped in the extracted netlist the same run gives
++2.78 and +1.75 mV, so the layout's own asymmetry is about 0.4 to 0.6 mV.
+Most of the rest comes from equal couplings of INP and INN (to SAMPLEB and
+to the held nodes) meeting the bench's unequal lines, 80 fF against 40 fF.
 
 4. Offset
 =========
 
-OFFSET_TEXT
+The offset bench (``benches/sky130/offset.sp``, from
+``benches/templates/offset.sp.j2``) drives INP and INN from 80 fF and 40 fF
+lines, each through a resistor of 80 ps time constant, and lets the comparator
+sample and decide every 4 ns (1.3 ns of sampling, clock 100 ps after the
+opening, 2.3 ns of evaluation). The differential input ramps from -40 to
++40 mV over 41 decisions, a step of 2 mV, between a first decision with INP
+pulled 0.4 V low and a last one with INN pulled 0.4 V low, so OUT rises
+exactly once. The flip point is the ramp level half a step below the first
+decision that sets OUT. One run of the deck is one mismatch sample, with a
+transient at each common mode, and prints offset_k0_mv, offset_k7_mv and the
+worse of the two as offset_mv. The common mode of k = 0 is vdd less half the
+least step (the detector's swing over sixteen), 0.984 vdd, and that of k = 7
+is vdd less 7.5 steps of the largest step (vdd / 16), 0.531 vdd.
+
+``tests/test_offset_bench.py`` runs the bench on a behavioural comparator
+with set offsets. It reads them within 1 mV, takes the worse of unequal
+offsets in either order, reads an offset past either end of the ramp as
+41 mV of its sign, and fails when OUT never rises.
+
+The row of the specification takes the mean's magnitude plus three sigma of
+offset_mv over 40 samples at tt. The table gives the extracted comparator in
+``signoff sim signoff/cim_column_sky130.toml offset --samples 40`` at tt and,
+as a design run, at ss_cold and ff_hot.
+
+========= ====== ========= ========== ============== ==========
+corner    mode   mean, mV  sigma, mV  mean + 3 sigma range, mV
+========= ====== ========= ========== ============== ==========
+TABLE_ROWS
+========= ====== ========= ========== ============== ==========
+
+At tt the row gives ROW_TT, against the limit of 20 mV and the design target
+of 15 mV. The k = 0 common mode sets it, for the reason of section 2.
+ss_cold at k = 7 gives no figure, because no decision sets OUT there
+(section 8).
+
+The spread at k = 7, where the pair sets it, is compared with the pair's
+threshold mismatch by hand, 2.80 mV for two units of 4.0 / 0.50 um a side.
+The 40 extracted samples give SIGMA_K7, and ``tests/test_comparator_runs.py``
+requires 12 samples of the schematic at k = 7 to lie within 0.6 to 1.6 of
+the hand figure. The ramp itself is compared with a bisection of 12 static
+runs at the mismatch sample of seed 1 (design run, schematic, tt). They agree
+within 0.76 mV at both common modes, inside the ramp's half step, and
+``tests/test_comparator_runs.py`` repeats the comparison at k = 7 with a bound
+of 1.1 mV.
 
 5. Held inputs, decision time and energy
 ========================================

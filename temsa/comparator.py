@@ -46,24 +46,43 @@ SAMPLE_WIDTH  = 1.28e-9    # s
 CLOCK_DELAY   = 0.1e-9     # s, switches open to the clock
 CLOCK_WIDTH   = 2.28e-9    # s
 EDGE          = 20e-12     # s
-SPAN          = 0.040      # V, ramp from -SPAN to SPAN
-CYCLES        = 41         # decisions on the ramp
+SPAN          = 0.030      # V, fine ramp from -SPAN to SPAN
+STEP          = 0.002      # V, fine ramp step
+REACH         = 0.300      # V, coarse ramp from -REACH to -SPAN and SPAN to REACH
+COARSE_STEP   = 0.030      # V
 GUARD         = 0.4        # V, one input pulled low in the first and last decision
+
+
+def ramp_levels():
+    """Differential input of each decision on the ramp, V, rising."""
+    coarse = round((REACH - SPAN) / COARSE_STEP)
+    fine = round(2 * SPAN / STEP)
+    low = [-REACH + index * COARSE_STEP for index in range(coarse)]
+    middle = [-SPAN + index * STEP for index in range(fine + 1)]
+    return low + middle + [-value for value in reversed(low)]
 
 
 def bench_values(swing):
     """Rendered values of the offset bench template."""
-    lsb = 2 * SPAN / (CYCLES - 1)
+    levels = ramp_levels()
+    cycles = len(levels)
     opening = SAMPLE_RISE + EDGE + SAMPLE_WIDTH
     clock_rise = opening + CLOCK_DELAY
-    guard_start = (CYCLES + 1) * PERIOD
+    guard_start = (cycles + 1) * PERIOD
+    # the ramp holds each level from its decision's opening, so the line
+    # has a whole period to settle on it
+    points = [f"0 {levels[0]:.4g}"]
+    for index, level in enumerate(levels[1:], 2):
+        change = (index - 1) * PERIOD + opening + CLOCK_DELAY
+        points += [f"{change:.6g} {levels[index - 2]:.4g}", f"{change + EDGE:.6g} {level:.4g}"]
     return {
-        "swing": f"{swing:g}", "span": f"{SPAN:g}", "guard": f"{GUARD:g}", "period": f"{PERIOD:g}",
-        "lsb": f"{lsb:g}", "cycles": CYCLES, "span_mv": f"{SPAN * 1e3:g}", "lsb_mv": f"{lsb * 1e3:g}",
+        "swing": f"{swing:g}", "guard": f"{GUARD:g}", "period": f"{PERIOD:g}", "cycles": cycles,
+        "span_mv": f"{SPAN * 1e3:g}", "step_mv": f"{STEP * 1e3:g}", "reach_mv": f"{REACH * 1e3:g}",
+        "coarse_mv": f"{COARSE_STEP * 1e3:g}", "ramp": " ".join(points),
         "period_ns": f"{PERIOD * 1e9:g}", "clock_delay_ps": f"{CLOCK_DELAY * 1e12:g}",
         "sample_rise": f"{SAMPLE_RISE:g}", "sample_width": f"{SAMPLE_WIDTH:g}",
         "clock_rise": f"{clock_rise:g}", "clock_width": f"{CLOCK_WIDTH:g}",
-        "first_open": f"{PERIOD + opening:g}", "last_open": f"{CYCLES * PERIOD + opening:g}",
+        "first_open": f"{PERIOD + opening:g}", "opening": f"{opening:g}",
         "guard_start": f"{guard_start:g}", "guard_end": f"{guard_start + EDGE:g}",
         "stop": f"{guard_start + clock_rise + CLOCK_WIDTH + EDGE:g}",
     }

@@ -111,9 +111,26 @@ def test_netlist_carries_every_device():
     assert "XC1  VSS  HP   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1.2" in text
 
 
-def test_bench_ramp_step_and_timing():
+def test_ramp_levels():
+    levels = comparator.ramp_levels()
+    steps = [round((high - low) * 1e3, 6) for low, high in zip(levels, levels[1:])]
+    assert levels[0] == pytest.approx(-0.3) and levels[-1] == pytest.approx(0.3)
+    assert steps == [30.0] * 9 + [2.0] * 30 + [30.0] * 9
+    assert min(abs(level) for level in levels) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bench_timing():
     values = comparator.bench_values(0.25)
-    assert float(values["lsb"]) == pytest.approx(2 * comparator.SPAN / (comparator.CYCLES - 1))
     opening = float(values["first_open"]) - comparator.PERIOD
     assert float(values["clock_rise"]) - opening == pytest.approx(comparator.CLOCK_DELAY)
+    assert float(values["guard_start"]) == pytest.approx((values["cycles"] + 1) * comparator.PERIOD)
     assert float(values["stop"]) > float(values["guard_start"]) + float(values["clock_rise"])
+
+
+def test_ramp_moves_only_after_an_opening():
+    values = comparator.bench_values(0.25)
+    numbers = values["ramp"].split()
+    times = [float(value) for value in numbers[0::2]][1:]
+    for time in times:
+        within = (time - float(values["opening"])) % comparator.PERIOD
+        assert comparator.CLOCK_DELAY - 1e-15 <= within <= comparator.CLOCK_DELAY + comparator.EDGE + 1e-15

@@ -30,9 +30,10 @@ def run_bench(tmp_path, off0, off7, vdd=1.8):
     return figures, output
 
 
-# ---- Read inside the ramp --------------------------------------------------
-# The ramp steps by 2 mV, and the flip is read half a step below the first
-# ramp level that sets OUT, so a set offset comes back within 1 mV.
+# ---- Read inside the fine ramp ---------------------------------------------
+# The fine ramp steps by 2 mV from -30 to 30 mV, and the flip is read as the
+# mean of the line differentials of the first decision that sets OUT and of
+# the one before it, so a set offset comes back within 1 mV.
 
 @pytest.mark.parametrize("off0, off7", [(0.007, -0.0131), (-0.0131, 0.007)])
 def test_both_common_modes_and_the_worse(tmp_path, off0, off7):
@@ -47,20 +48,27 @@ def test_worse_of_unequal_signs(tmp_path):
     assert figures["offset_mv"] == pytest.approx(15.1, abs=1.0)
 
 
-def test_just_inside_the_ramp(tmp_path):
-    figures, _ = run_bench(tmp_path, 0.0389, -0.0389)
-    assert figures["offset_k0_mv"] == pytest.approx(39.0, abs=1.0)
-    assert figures["offset_k7_mv"] == pytest.approx(-39.0, abs=1.0)
+def test_just_inside_the_fine_ramp(tmp_path):
+    figures, _ = run_bench(tmp_path, 0.0289, -0.0289)
+    assert figures["offset_k0_mv"] == pytest.approx(28.9, abs=1.0)
+    assert figures["offset_k7_mv"] == pytest.approx(-28.9, abs=1.0)
 
 
-# ---- Past the ramp ---------------------------------------------------------
-# The guard decisions make OUT rise exactly once, so an offset past either
-# end of the ramp reads as 41 mV of its sign, never as a pass.
+# ---- Coarse ramp and past the ramp -----------------------------------------
+# Past 30 mV the ramp steps by 30 mV, so an offset comes back within half of
+# that. The guard decisions make OUT rise exactly once, so an offset past
+# either end of the ramp reads beyond 300 mV of its sign, never as a pass.
 
-@pytest.mark.parametrize("offset", [0.05, -0.05, 0.3])
-def test_past_the_ramp_reads_its_end(tmp_path, offset):
+@pytest.mark.parametrize("offset", [0.0311, -0.05, 0.13, -0.29])
+def test_coarse_ramp(tmp_path, offset):
     figures, _ = run_bench(tmp_path, offset, offset)
-    assert abs(figures["offset_mv"]) == pytest.approx(41.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=15.0)
+
+
+@pytest.mark.parametrize("offset", [0.31, -0.31])
+def test_past_the_ramp(tmp_path, offset):
+    figures, _ = run_bench(tmp_path, offset, offset)
+    assert abs(figures["offset_mv"]) > 300
     assert figures["offset_mv"] * offset > 0
 
 
