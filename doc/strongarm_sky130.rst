@@ -149,20 +149,26 @@ The offset bench (``benches/sky130/offset.sp``, from
 ``benches/templates/offset.sp.j2``) drives INP and INN from 80 fF and 40 fF
 lines, each through a resistor of 80 ps time constant, and lets the comparator
 sample and decide every 4 ns (1.3 ns of sampling, clock 100 ps after the
-opening, 2.3 ns of evaluation). The differential input ramps from -40 to
-+40 mV over 41 decisions, a step of 2 mV, between a first decision with INP
-pulled 0.4 V low and a last one with INN pulled 0.4 V low, so OUT rises
-exactly once. The flip point is the ramp level half a step below the first
-decision that sets OUT. One run of the deck is one mismatch sample, with a
+opening, 2.3 ns of evaluation). The differential input rises by one level
+per decision, in steps of 2 mV from -30 to +30 mV and of 30 mV from there out
+to 300 mV either way, 49 decisions in all. It moves only after a decision's
+opening, so each line settles on its level for a whole period. The ramp lies
+between a first decision with INP pulled 0.4 V low and a last one with INN
+pulled 0.4 V low, so OUT rises exactly once. The flip point is the mean of
+the line differentials at the openings of the first decision that sets OUT
+and of the one before it, which the deck reads with meas at set times. An
+offset past 300 mV reads beyond 300 mV and never as a pass, and one that
+never sets OUT leaves the measurement empty, which fails the run. One run of the deck is one mismatch sample, with a
 transient at each common mode, and prints offset_k0_mv, offset_k7_mv and the
 worse of the two as offset_mv. The common mode of k = 0 is vdd less half the
 least step (the detector's swing over sixteen), 0.984 vdd, and that of k = 7
 is vdd less 7.5 steps of the largest step (vdd / 16), 0.531 vdd.
 
 ``tests/test_offset_bench.py`` runs the bench on a behavioural comparator
-with set offsets. It reads them within 1 mV, takes the worse of unequal
-offsets in either order, reads an offset past either end of the ramp as
-41 mV of its sign, and fails when OUT never rises.
+with set offsets. It reads them within 1 mV on the fine ramp and within
+15 mV on the coarse one, takes the worse of unequal offsets in either order,
+reads an offset past either end of the ramp beyond 300 mV of its sign, and
+fails when OUT never rises.
 
 The row of the specification takes the mean's magnitude plus three sigma of
 offset_mv over 40 samples at tt. The table gives the extracted comparator in

@@ -4,12 +4,11 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from temsa.kits import KitError, get_kit
-from temsa.record import ROOT, RecordError
+from temsa.record import ROOT, RecordError, number, read_devices, read_toml
 
 # ---- Devices of the record -------------------------------------------------
 # One input unit is a quarter of the pair; each side holds two units, drawn
@@ -89,14 +88,6 @@ def bench_values(swing):
 
 
 @dataclass(frozen=True)
-class Device:
-    name: str
-    type: str
-    w: float
-    l: float
-
-
-@dataclass(frozen=True)
 class Unit:
     name: str
     gate: str
@@ -122,47 +113,14 @@ def record_path(kit_name):
     return ROOT / "sizing" / f"strongarm_{kit_name}.toml"
 
 
-def _number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RecordError(f"{where}: '{key}' must be a number, got {value!r}")
-    return float(value)
-
-
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: comparator record not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: not valid TOML ({error})") from None
-    kit = get_kit(data.get("kit"))
-
-    table = data.get("device")
-    if not isinstance(table, dict):
-        raise RecordError(f"{path}: no [device.*] tables")
-    extra = sorted(set(table) - set(DEVICES))
-    if extra:
-        raise RecordError(f"{path}: unknown devices {', '.join(extra)}")
-    devices = {}
-    for name, kind in DEVICES.items():
-        entry = table.get(name)
-        where = f"{path} [device.{name}]"
-        if not isinstance(entry, dict):
-            raise RecordError(f"{where}: missing")
-        if entry.get("type") != kind:
-            raise RecordError(f"{where}: type must be '{kind}', got {entry.get('type')!r}")
-        width = _number(entry, "w", where)
-        length = _number(entry, "l", where)
-        if width < kit.min_width - 1e-9 or length < kit.min_length - 1e-9:
-            raise RecordError(f"{where}: {width}/{length} is under the minimum "
-                              f"{kit.min_width}/{kit.min_length} of {kit.name}")
-        devices[name] = Device(name, kind, width, length)
+    data, kit = read_toml(path, "comparator record")
+    devices = read_devices(path, data, kit, DEVICES)
     if devices["input"].l < 2 * kit.min_length - 1e-9:
         raise RecordError(f"{path}: input length {devices['input'].l} um is under twice "
                           f"the minimum of {kit.name}")
-    hold = _number(data, "hold_capacitance_ff", path) * 1e-15
+    hold = number(data, "hold_capacitance_ff", path) * 1e-15
     return ComparatorRecord(kit, devices, hold, str(data.get("origin", "")), path)
 
 

@@ -55,58 +55,69 @@ def record_path(kit_name):
     return ROOT / "sizing" / f"{kit_name}.toml"
 
 
-def _number(table, key, where):
+def number(table, key, where):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RecordError(f"{where}: '{key}' must be a number, got {value!r}")
     return float(value)
 
 
-def load(path):
+def read_toml(path, what):
+    """The tables of a record file and its kit."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path}: sizing record not found")
+        raise RecordError(f"{path}: {what} not found")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: not valid TOML ({error})") from None
+    return data, get_kit(data.get("kit"))
 
-    kit = get_kit(data.get("kit"))
-    vdd = _number(data, "vdd", path)
-    if abs(vdd - kit.vdd) > 1e-9:
-        raise RecordError(f"{path}: vdd {vdd} is not the nominal {kit.vdd} V of {kit.name}")
-    ratio = _number(data, "vdd_cim_ratio", path)
-    if not 0.2 <= ratio <= 1.0:
-        raise RecordError(f"{path}: vdd_cim_ratio {ratio} lies outside 0.2 to 1.0")
 
-    # devices
+def read_devices(path, data, kit, types, optional=()):
+    """{name: Device} of the [device.*] tables, each of its type and at
+    least the kit's minimum size."""
     table = data.get("device")
     if not isinstance(table, dict):
         raise RecordError(f"{path}: no [device.*] tables")
-    extra = sorted(set(table) - set(DEVICE_TYPES))
+    extra = sorted(set(table) - set(types))
     if extra:
         raise RecordError(f"{path}: unknown devices {', '.join(extra)}")
     devices = {}
-    for name, kind in DEVICE_TYPES.items():
+    for name, kind in types.items():
         entry = table.get(name)
         where = f"{path} [device.{name}]"
-        if entry is None and name in OPTIONAL:
+        if entry is None and name in optional:
             continue
         if not isinstance(entry, dict):
             raise RecordError(f"{where}: missing")
         if entry.get("type") != kind:
             raise RecordError(f"{where}: type must be '{kind}', got {entry.get('type')!r}")
-        width = _number(entry, "w", where)
-        length = _number(entry, "l", where)
+        width = number(entry, "w", where)
+        length = number(entry, "l", where)
         if width < kit.min_width - 1e-9 or length < kit.min_length - 1e-9:
             raise RecordError(
                 f"{where}: {width}/{length} is under the minimum "
                 f"{kit.min_width}/{kit.min_length} of {kit.name}")
         devices[name] = Device(name, kind, width, length)
+    return devices
+
+
+def load(path):
+    path = Path(path)
+    data, kit = read_toml(path, "sizing record")
+    vdd = number(data, "vdd", path)
+    if abs(vdd - kit.vdd) > 1e-9:
+        raise RecordError(f"{path}: vdd {vdd} is not the nominal {kit.vdd} V of {kit.name}")
+    ratio = number(data, "vdd_cim_ratio", path)
+    if not 0.2 <= ratio <= 1.0:
+        raise RecordError(f"{path}: vdd_cim_ratio {ratio} lies outside 0.2 to 1.0")
+
+    devices = read_devices(path, data, kit, DEVICE_TYPES, OPTIONAL)
 
     swing = None
     if "detector_swing" in data:
-        swing = _number(data, "detector_swing", path)
+        swing = number(data, "detector_swing", path)
         if not SWING_RANGE[0] - 1e-9 <= swing <= SWING_RANGE[1] + 1e-9:
             raise RecordError(f"{path}: detector_swing {swing} lies outside "
                               f"{SWING_RANGE[0]} to {SWING_RANGE[1]}")

@@ -20,8 +20,8 @@ def label(layout, top, layer, text):
     return points[0]
 
 
-def nets(layout, top, layers, wiring, texts):
-    """net(layer name, point in um): the net name there, or None.
+def connectivity(layout, top, layers, wiring, texts=None):
+    """Extracted LayoutToNetlist and its regions by layer name.
 
     wiring lists the layer names from the lowest conductor up, conductors and
     cuts alternating, and texts maps a conductor to its label layer's name.
@@ -33,9 +33,15 @@ def nets(layout, top, layers, wiring, texts):
     for low, cut, high in zip(wiring[::2], wiring[1::2], wiring[2::2]):
         l2n.connect(regions[low], regions[cut])
         l2n.connect(regions[cut], regions[high])
-    for conductor, text in texts.items():
+    for conductor, text in (texts or {}).items():
         l2n.connect(regions[conductor], l2n.make_text_layer(layout.layer(*layers[text]), text))
     l2n.extract_netlist()
+    return l2n, regions
+
+
+def nets(layout, top, layers, wiring, texts):
+    """net(layer name, point in um): the net name there, or None."""
+    l2n, regions = connectivity(layout, top, layers, wiring, texts)
 
     def net(name, point):
         found = l2n.probe_net(regions[name], point)

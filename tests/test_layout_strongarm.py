@@ -44,26 +44,13 @@ def _row(layout, top):
     return [(device.net, device.box) for device in sorted(devices, key=lambda device: device.box[0])]
 
 
-def _connectivity(layout, top):
-    """LayoutToNetlist of the wiring layers and their regions."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in WIRING}
-    for name in WIRING:
-        l2n.connect(regions[name])
-    for low, cut, high in zip(WIRING[::2], WIRING[1::2], WIRING[2::2]):
-        l2n.connect(regions[low], regions[cut])
-        l2n.connect(regions[cut], regions[high])
-    l2n.extract_netlist()
-    return l2n, regions
-
-
 def _wiring_in_ring(layout, top, points):
     """li and met1 area in nm2, inside the guard ring's hole, of the net
     under each li point (um)."""
     holes = guardring.rings(guardring.substrate_tie(layout, top))
     assert len(holes) == 1
     hole = holes[0][0]
-    l2n, regions = _connectivity(layout, top)
+    l2n, regions = gds_probe.connectivity(layout, top, LAYERS, WIRING)
 
     areas = []
     for point in points:
@@ -159,7 +146,7 @@ def test_mirrored_ports_carry_equal_wiring(cell):
     # li, met1 and met2 of each port against its mirror image, from the
     # met2 label of each
     _, layout, top = cell
-    l2n, regions = _connectivity(layout, top)
+    l2n, regions = gds_probe.connectivity(layout, top, LAYERS, WIRING)
     index = layout.layer(*LAYERS["met2.label"])
     points = {shape.text_string: shape.dtext.position() for shape in top.shapes(index).each() if shape.is_text()}
 
