@@ -174,18 +174,18 @@ its findings came from a simulation.
      - plan arithmetic; the offset row of ``signoff run`` on the extracted
        comparator and the column's mismatch run at k = 7 of the cim_column
        issue measure the terms
-     - offset measured (OFFSET_ROW at tt, against the 15 mV design target,
-       section 4 of the StrongARM comparator datasheet); the column's term
-       is not built yet
+     - offset measured and unmet: -20.72 mV at tt against the limit of
+       20 mV and the design target of 15 mV (section 4 of the StrongARM
+       comparator datasheet); the column's term is not built yet
    * - R15
      - low
      - 40 samples at tt at both common modes, each flip point from one
        transient on a slow ramp; ss_cold and ff_hot as a design run
-     - offset bench, 40 samples at tt in ``signoff run``, about 31 s of one
+     - offset bench, 40 samples at tt in ``signoff run``, about 48 s of one
        core per sample on the extracted comparator (section 7 of the
        StrongARM comparator datasheet); ss_cold and ff_hot from ``signoff
        sim ... --corner``
-     - done
+     - done; the row is unmet
 
 3. Cases of the outside review and of the bitcell work
 ======================================================
@@ -239,7 +239,7 @@ one finding of its own (B1). The table says how the plan now handles each.
        k = 0 and k = 7 common modes and the worse is reported.
      - offset bench at both common modes in ``signoff run``, the worse of
        the two per sample
-     - done at tt; the k = 0 common mode sets the row
+     - done at tt; the k = 0 common mode sets the row, which is unmet
    * - B1
      - high
      - RBL was lifted by the wordline edge through a long M7 (9.79 um). M7

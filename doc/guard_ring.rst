@@ -23,6 +23,10 @@ be given. The same check is called from Python as
 ``temsa.guardring.check(layout, cell, pair=("HP", "HN"))``, which returns the
 list of violations, or as ``check_file(path, cell=None, pair=("HP", "HN"))``.
 
+``.ci/run`` runs the check on the built comparator. The fault
+removed_guard_ring of ``signoff/cim_column_sky130.toml`` drops the ring from
+the generator, rebuilds the layout and must make the check fail.
+
 2. Layers
 =========
 

@@ -98,9 +98,16 @@ latch_n 3.0 / 0.5                                   40      18.9      19.5
 switches 4.0 / 8.0                                  40      26.2      11.3
 switches 4.0 / 8.0, hold 2.0                        40      26.9      66.5
 the record, decisions every 3 ns                    40      17.4      8.8
+the record, final bench [2]_                        40      17.3      8.3
+latch_n 3.0 / 0.5, final bench                      40      18.3      8.2
+latch_n 4.0 / 0.5, final bench                      40      18.2      8.1
+tail 0.6 / 0.5, final bench                         40      15.9      8.2
+tail 0.6 / 0.8, final bench                         40      14.7      8.2
 =================================================== ======= ========= =========
 
 .. [1] the worse of the two common modes in each sample, as the row takes it
+.. [2] decisions every 4 ns, the fine and coarse ramp and the line-differential
+   reading of section 4
 
 Wider switches raise the mean at k = 0, because the pfet's channel charge
 splits between the held node and a line of 80 fF on one side and 40 fF on the
@@ -178,23 +185,44 @@ as a design run, at ss_cold and ff_hot.
 ========= ====== ========= ========== ============== ==========
 corner    mode   mean, mV  sigma, mV  mean + 3 sigma range, mV
 ========= ====== ========= ========== ============== ==========
-TABLE_ROWS
+tt        k = 0  +0.24     6.41       19.5           -15 to +13
+tt        k = 7  -2.12     3.33       12.1           -9 to +5
+tt        worse  -0.56     6.72       20.7           -15 to +13
+ss_cold   k = 0  -1.14     5.87       18.7           -15 to +11
+ss_cold   k = 7  +226.7    13.7       267.7          +194 to +253
+ff_hot    k = 0  +2.50     7.00       23.5           -13 to +17
+ff_hot    k = 7  -3.38     3.14       12.8           -11 to +3
+ff_hot    worse  +0.65     8.00       24.6           -13 to +17
 ========= ====== ========= ========== ============== ==========
 
-At tt the row gives ROW_TT, against the limit of 20 mV and the design target
-of 15 mV. The k = 0 common mode sets it, for the reason of section 2.
-ss_cold at k = 7 gives no figure, because no decision sets OUT there
+At tt the row gives -20.72 mV against the limit of 20 mV and the design
+target of 15 mV, so it is unmet and stands in ``signoff/pending`` with the
+attempts of section 2 and below. The k = 0 common mode sets it, for the
+reason of section 2, and the extracted wiring raises its sigma from 5.37 mV
+on the schematic to 6.41 mV. Two attempts on the extracted comparator did not
+close it. The first draft of the layout had a mean of -4.65 mV at k = 0,
+which the balanced couplings of section 3 took to +0.24 mV while the sigma
+grew from 4.81 to 6.09 mV (both with the earlier reading below). A tail of 0.6 / 0.8 um, which gives 14.9 mV on the schematic,
+left the extracted comparator without a decision at k = 7 (+74 mV in every
+sample). An earlier form of the bench read the flip as the ramp's nominal
+level less half a step, on a 2 mV ramp that ended at 40 mV, and gave 19.4 mV
+for the same layout. It could not read the short-input fault, whose 40
+samples all read the ramp's end, so the bench now reads the line
+differential itself. At ss_cold and k = 7 the decisions come only far up the
+coarse ramp, because the held nodes do not reach the lines there
 (section 8).
 
 The spread at k = 7, where the pair sets it, is compared with the pair's
 threshold mismatch by hand, 2.80 mV for two units of 4.0 / 0.50 um a side.
-The 40 extracted samples give SIGMA_K7, and ``tests/test_comparator_runs.py``
+The 40 extracted samples give 3.33 mV (1.19 of it), and ``tests/test_comparator_runs.py``
 requires 12 samples of the schematic at k = 7 to lie within 0.6 to 1.6 of
 the hand figure. The ramp itself is compared with a bisection of 12 static
-runs at the mismatch sample of seed 1 (design run, schematic, tt). They agree
-within 0.76 mV at both common modes, inside the ramp's half step, and
-``tests/test_comparator_runs.py`` repeats the comparison at k = 7 with a bound
-of 1.1 mV.
+runs at the mismatch sample of seed 1 (design run, schematic, tt). At k = 0
+the ramp reads +4.60 mV against +4.24 mV. At k = 7 it reads +2.65 mV against
++3.76 mV, 1.11 mV apart, which is past the ramp's half step of 1 mV by 0.11 mV.
+``tests/test_comparator_runs.py`` keeps that case, with a bound of 1.1 mV, as
+a listed miss. The two benches differ in their history (a slow ramp against
+one forced decision and two at the level), and the cause was not traced.
 
 5. Held inputs, decision time and energy
 ========================================
@@ -207,16 +235,16 @@ the held nodes at the opening of the switches, just before the clock and a
 quarter of the clock phase after it, the time from the clock until OP and ON
 are half of vdd apart, and the charge drawn from VDD over one decision.
 
-========= ====== ========= ========= ========= ========== =========
-corner    mode   common, V switch, mV kick, mV decision, ps energy, fJ
-========= ====== ========= ========= ========= ========== =========
-tt        k = 0  1.772     +30.4     -438      758        222
-tt        k = 7  0.956     +0.9      -132      1152       176
-ss_cold   k = 0  1.595     +14.0     -352      1098       156
-ss_cold   k = 7  0.861     -92.0     -60       none       59
-ff_hot    k = 0  1.949     +43.7     -488      645        332
-ff_hot    k = 7  1.052     +9.3      -179      820        264
-========= ====== ========= ========= ========= ========== =========
+======= ===== ========= ========== ======== ============ ==========
+corner  mode  common, V switch, mV kick, mV decision, ps energy, fJ
+======= ===== ========= ========== ======== ============ ==========
+tt      k = 0 1.772     +30.4      -438     756          222
+tt      k = 7 0.956     +0.9       -132     1153         176
+ss_cold k = 0 1.595     +14.0      -352     1095         156
+ss_cold k = 7 0.861     -87.4      -60      none         59
+ff_hot  k = 0 1.949     +43.7      -488     646          332
+ff_hot  k = 7 1.052     +9.3       -179     820          264
+======= ===== ========= ========== ======== ============ ==========
 
 The switch column is the held node less its line just before the clock, and
 the kick column the move of the held node after the clock. Both are common to
@@ -248,9 +276,12 @@ overdrive of the nominal run gives -263 mV at k = 0 and -90 mV at k = 7. A
 bisection of the schematic with nominal models at tt gives -129.9 mV and
 -40.6 mV, because velocity saturation holds the short unit's current well
 under the ratio of lengths. Both lie far past the 20 mV limit, and the
-offset bench, whose ramp spans 40 mV either way, read -41 mV at k = 0 and -39
-to -41 mV at k = 7 in each of 40 samples of the schematic (``signoff sim``
-with the patch applied). In ``signoff run`` the fault FAULT_SHORT.
+first form of the offset bench, whose ramp ended at 40 mV, read -41 mV at
+k = 0 and -39 to -41 mV at k = 7 in each of 40 samples of the schematic
+(``signoff sim`` with the patch applied). signoff refused that as a catch,
+because 40 equal values show no mismatch acting, and the coarse ramp and the
+line-differential reading of section 4 were added for it. In ``signoff run``
+the fault FAULT_SHORT.
 
 The removed-guard-ring fault (``tests/faults/removed_guard_ring.patch``)
 drops the ring's sides from the generator. DRC and LVS still pass with it,
@@ -260,7 +291,11 @@ In ``signoff run`` the fault FAULT_RING.
 7. Bench time
 =============
 
-TIME_TEXT
+One mismatch sample of the offset bench, both common modes on the extracted
+comparator, took 48.8 s (tt), 48.2 s (ss_cold) and 48.4 s (ff_hot) of one
+core, from the decks of the first sample of each ``signoff sim`` run above,
+run alone by ngspice. The 40 samples at tt then take about 16 minutes of a
+2-core machine, and the short-input fault repeats them.
 
 8. Open items
 =============
@@ -290,4 +325,5 @@ held nodes to the lines, but the pair still does not decide, so a fix needs
 both such switches and a pair that works near 0.8 V at -40 C. It is left
 open in ``signoff/pending`` under the design review (R3).
 
-The mean offset of the extracted comparator is MEAN_TEXT
+The offset row itself is unmet at tt by 0.72 mV (section 4), and the
+design run at ff_hot gives 24.6 mV.
