@@ -174,14 +174,14 @@ its findings came from a simulation.
      - plan arithmetic; the offset row of ``signoff run`` on the extracted
        comparator and the column's mismatch run at k = 7 of the cim_column
        issue measure the terms
-     - offset measured and unmet: -20.72 mV at tt against the limit of
+     - offset measured and unmet: -20.39 mV at tt against the limit of
        20 mV and the design target of 15 mV (section 4 of the StrongARM
        comparator datasheet); the column's term is not built yet
    * - R15
      - low
      - 40 samples at tt at both common modes, each flip point from one
        transient on a slow ramp; ss_cold and ff_hot as a design run
-     - offset bench, 40 samples at tt in ``signoff run``, about 48 s of one
+     - offset bench, 40 samples at tt in ``signoff run``, about 11 s of one
        core per sample on the extracted comparator (section 7 of the
        StrongARM comparator datasheet); ss_cold and ff_hot from ``signoff
        sim ... --corner``

@@ -185,21 +185,21 @@ as a design run, at ss_cold and ff_hot.
 ========= ====== ========= ========== ============== ==========
 corner    mode   mean, mV  sigma, mV  mean + 3 sigma range, mV
 ========= ====== ========= ========== ============== ==========
-tt        k = 0  +0.24     6.41       19.5           -15 to +13
+tt        k = 0  +0.24     6.30       19.1           -15 to +13
 tt        k = 7  -2.12     3.33       12.1           -9 to +5
-tt        worse  -0.56     6.72       20.7           -15 to +13
-ss_cold   k = 0  -1.14     5.87       18.7           -15 to +11
-ss_cold   k = 7  +226.7    13.7       267.7          +194 to +253
+tt        worse  -0.56     6.61       20.4           -15 to +13
+ss_cold   k = 0  -1.19     5.88       18.8           -15 to +11
+ss_cold   k = 7  +236.3    14.9       281.1          +223 to +253
 ff_hot    k = 0  +2.50     7.00       23.5           -13 to +17
 ff_hot    k = 7  -3.38     3.14       12.8           -11 to +3
 ff_hot    worse  +0.65     8.00       24.6           -13 to +17
 ========= ====== ========= ========== ============== ==========
 
-At tt the row gives -20.72 mV against the limit of 20 mV and the design
+At tt the row gives -20.39 mV against the limit of 20 mV and the design
 target of 15 mV, so it is unmet and stands in ``signoff/pending`` with the
 attempts of section 2 and below. The k = 0 common mode sets it, for the
 reason of section 2, and the extracted wiring raises its sigma from 5.37 mV
-on the schematic to 6.41 mV. Two attempts on the extracted comparator did not
+on the schematic to 6.30 mV. Two attempts on the extracted comparator did not
 close it. The first draft of the layout had a mean of -4.65 mV at k = 0,
 which the balanced couplings of section 3 took to +0.24 mV while the sigma
 grew from 4.81 to 6.09 mV (both with the earlier reading below). A tail of 0.6 / 0.8 um, which gives 14.9 mV on the schematic,
@@ -292,10 +292,12 @@ In ``signoff run`` the fault FAULT_RING.
 =============
 
 One mismatch sample of the offset bench, both common modes on the extracted
-comparator, took 48.8 s (tt), 48.2 s (ss_cold) and 48.4 s (ff_hot) of one
+comparator, took 10.6 s (tt), 11.0 s (ss_cold) and 9.6 s (ff_hot) of one
 core, from the decks of the first sample of each ``signoff sim`` run above,
-run alone by ngspice. The 40 samples at tt then take about 16 minutes of a
-2-core machine, and the short-input fault repeats them.
+run alone by ngspice. The 40 samples at tt then take about 3.5 minutes of a
+2-core machine, and the short-input fault repeats them. The transients step
+by at most 10 ps. With 2 ps the same sample took 48.8 s and read within
+6 uV of it.
 
 8. Open items
 =============
@@ -325,5 +327,5 @@ held nodes to the lines, but the pair still does not decide, so a fix needs
 both such switches and a pair that works near 0.8 V at -40 C. It is left
 open in ``signoff/pending`` under the design review (R3).
 
-The offset row itself is unmet at tt by 0.72 mV (section 4), and the
+The offset row itself is unmet at tt by 0.39 mV (section 4), and the
 design run at ff_hot gives 24.6 mV.
