@@ -281,12 +281,13 @@ k = 0 and -39 to -41 mV at k = 7 in each of 40 samples of the schematic
 (``signoff sim`` with the patch applied). signoff refused that as a catch,
 because 40 equal values show no mismatch acting, and the coarse ramp and the
 line-differential reading of section 4 were added for it. In ``signoff run``
-the fault FAULT_SHORT.
+the fault cannot be counted yet, because the row it must break is unmet
+without it (section 4), so it stands in ``signoff/pending``.
 
 The removed-guard-ring fault (``tests/faults/removed_guard_ring.patch``)
 drops the ring's sides from the generator. DRC and LVS still pass with it,
 and only the project's guard-ring check (Guard-ring check on SKY130) fails.
-In ``signoff run`` the fault FAULT_RING.
+In ``signoff run`` the fault is caught.
 
 7. Bench time
 =============

@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -118,13 +119,19 @@ def library():
     # The library looks up its process tree through psutil and prints a
     # warning on stdout for every module without it, so stdout is parked on
     # /dev/null while it loads.
+    # It also writes its preprocessed modules under fixed names in the
+    # temporary folder and deletes them, so two builds at once (the faults of
+    # signoff run) collide there. Each load gets a folder of its own.
     sys.stdout.flush()
     saved = os.dup(1)
+    shared_tempdir = tempfile.tempdir
     try:
-        with open(os.devnull, "w") as sink:
+        with open(os.devnull, "w") as sink, tempfile.TemporaryDirectory() as private:
+            tempfile.tempdir = private
             os.dup2(sink.fileno(), 1)
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     finally:
+        tempfile.tempdir = shared_tempdir
         os.dup2(saved, 1)
         os.close(saved)
     if "sg13g2" not in db.Technology.technology_names():
