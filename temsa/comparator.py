@@ -51,6 +51,10 @@ REACH         = 0.300      # V, coarse ramp from -REACH to -SPAN and SPAN to REA
 COARSE_STEP   = 0.030      # V
 GUARD         = 0.4        # V, one input pulled low in the first and last decision
 
+# switches open and comparator clocked, within each decision
+OPENING       = SAMPLE_RISE + EDGE + SAMPLE_WIDTH
+CLOCK_RISE    = OPENING + CLOCK_DELAY
+
 
 def ramp_levels():
     """Differential input of each decision on the ramp, V, rising."""
@@ -65,8 +69,8 @@ def bench_values(swing):
     """Rendered values of the offset bench template."""
     levels = ramp_levels()
     cycles = len(levels)
-    opening = SAMPLE_RISE + EDGE + SAMPLE_WIDTH
-    clock_rise = opening + CLOCK_DELAY
+    opening = OPENING
+    clock_rise = CLOCK_RISE
     guard_start = (cycles + 1) * PERIOD
     # the ramp holds each level from its decision's opening, so the line
     # has a whole period to settle on it

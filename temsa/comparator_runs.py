@@ -71,18 +71,16 @@ class Timing:
     @classmethod
     def last(cls):
         start = (DECISIONS - 1) * comparator.PERIOD
-        opening = start + comparator.SAMPLE_RISE + comparator.EDGE + comparator.SAMPLE_WIDTH
-        clock = opening + comparator.CLOCK_DELAY + comparator.EDGE / 2
-        return cls(opening, clock, DECISIONS * comparator.PERIOD)
+        clock = start + comparator.CLOCK_RISE + comparator.EDGE / 2
+        return cls(start + comparator.OPENING, clock, DECISIONS * comparator.PERIOD)
 
 
-def static_deck(header, cells_text, vdd, level, differential, waves=True):
+def static_deck(header, cells_text, vdd, level, differential):
     period = comparator.PERIOD
     edge = comparator.EDGE
     sample = (f"pulse(0 {vdd:g} {comparator.SAMPLE_RISE:g} {edge:g} {edge:g} "
               f"{comparator.SAMPLE_WIDTH:g} {period:g})")
-    clock_rise = comparator.SAMPLE_RISE + edge + comparator.SAMPLE_WIDTH + comparator.CLOCK_DELAY
-    clock = f"pulse(0 {vdd:g} {clock_rise:g} {edge:g} {edge:g} {comparator.CLOCK_WIDTH:g} {period:g})"
+    clock = f"pulse(0 {vdd:g} {comparator.CLOCK_RISE:g} {edge:g} {edge:g} {comparator.CLOCK_WIDTH:g} {period:g})"
     first, second = -FORCED, differential
     lines = [
         "* comparator static bench",
@@ -104,10 +102,9 @@ def static_deck(header, cells_text, vdd, level, differential, waves=True):
         ".control",
         *WRDATA_SETUP,
         f"tran 1p {DECISIONS * period:g}",
+        f"wrdata {WAVES_FILE} " + " ".join(WAVES[1:]),
     ]
     timing = Timing.last()
-    if waves:
-        lines += [f"wrdata {WAVES_FILE} " + " ".join(WAVES[1:])]
     lines += [
         f"meas tran heldp find v(xdut.hp) at={timing.clock - edge:g}",
         f"meas tran heldn find v(xdut.hn) at={timing.clock - edge:g}",
