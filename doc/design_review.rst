@@ -174,9 +174,11 @@ its findings came from a simulation.
      - plan arithmetic; the offset row of ``signoff run`` on the extracted
        comparator and the column's mismatch run at k = 7 of the cim_column
        issue measure the terms
-     - offset measured and unmet: -20.39 mV at tt against the limit of
-       20 mV and the design target of 15 mV (section 4 of the StrongARM
-       comparator datasheet); the column's term is not built yet
+     - offset met: 13.4 mV at tt in ``signoff run`` against the limit of
+       20 mV and the design target of 15 mV, after the latch nfets and reset
+       pfets were resized (sections 2 and 4 of the StrongARM comparator
+       datasheet); 19.5 mV at ff_hot in the design run; the column's term is
+       not built yet
    * - R15
      - low
      - 40 samples at tt at both common modes, each flip point from one
@@ -185,7 +187,7 @@ its findings came from a simulation.
        core per sample on the extracted comparator (section 7 of the
        StrongARM comparator datasheet); ss_cold and ff_hot from ``signoff
        sim ... --corner``
-     - done; the row is unmet
+     - done; the row is met
 
 3. Cases of the outside review and of the bitcell work
 ======================================================
@@ -239,7 +241,8 @@ one finding of its own (B1). The table says how the plan now handles each.
        k = 0 and k = 7 common modes and the worse is reported.
      - offset bench at both common modes in ``signoff run``, the worse of
        the two per sample
-     - done at tt; the k = 0 common mode sets the row, which is unmet
+     - done at tt; the k = 0 common mode sets the row, which is met at
+       13.4 mV
    * - B1
      - high
      - RBL was lifted by the wordline edge through a long M7 (9.79 um). M7

@@ -57,9 +57,9 @@ device     W      L      use
 ========== ====== ====== =====================================================
 input      4.0    0.50   one unit of the pair, 4.0 um2 per side
 tail       1.0    0.50   clocked tail
-latch_n    3.0    0.30   cross-coupled nfets
+latch_n    6.0    0.30   cross-coupled nfets
 latch_p    1.5    0.30   cross-coupled pfets
-reset      1.0    0.15   precharge of DP, DN, OP and ON
+reset      2.0    0.30   precharge of DP, DN, OP and ON
 switch_n   1.5    0.15   nfet half of each switch
 switch_p   3.0    0.15   pfet half of each switch
 hold       4.0    1.20   held capacitor, gate on HP or HN
@@ -78,11 +78,22 @@ turn on, and a threshold step on one latch nfet reaches the input as 0.6 to
 20 mV source in series with one gate at a time, tt). A wider pair and a
 weaker tail lower the pair's overdrive and raise its gain ahead of the latch.
 
+The reset pfets and the latch nfets were enlarged last. With the reset at
+its first size of 1.0 / 0.15 um the schematic's sigma at k = 0 was 5.26 mV,
+and at 2.0 / 0.30 um it fell to 3.07 mV while the sigma at k = 7 stayed at
+2.60 mV. The larger reset also lowers the latch's share at k = 0. A 20 mV
+source in series with the gate of one latch nfet moved the k = 0 offset by
+14 mV with the first reset and by 6 mV with the second (nominal models, the
+offset bench, whose ramp reads in 2 mV steps). On the extracted cell the
+same source moved it by 10 mV, and the latch nfets were widened from 3.0 to
+6.0 um on the extracted runs below.
+
 Each sizing below was run with 40 mismatch samples of the schematic at tt on
 the offset bench (``signoff sim ... offset --schematic --samples 40``,
 decisions every 2 ns unless stated), with the figure of the specification's
 row (the mean's magnitude plus three sigma) at each common mode. Sizes not
-named are those of the table above.
+named are those of the first record, which differs from the table above only
+in its latch nfets (3.0 / 0.30 um) and reset pfets (1.0 / 0.15 um).
 
 =================================================== ======= ========= =========
 sizing                                              samples k = 0, mV k = 7, mV
@@ -91,23 +102,69 @@ input 2.5, tail 4.0 / 0.15, latch_n 1.5, hold 2.0   12      53.4 [1]_
 input 2.5, latch_n 1.5, hold 2.0                    16      27.4      14.7
 latch_n 1.5                                         40      21.2      10.6
 input 5.0, hold 5.0, latch_n 1.5                    40      19.7      10.1
-the record                                          40      17.6      12.7
+the first record                                    40      17.6      12.7
 switches 3.0 / 6.0                                  40      22.5      11.9
 switches 3.0 / 6.0, tail 0.8, input 4.0 / 0.4       40      24.7      15.2
 latch_n 3.0 / 0.5                                   40      18.9      19.5
 switches 4.0 / 8.0                                  40      26.2      11.3
 switches 4.0 / 8.0, hold 2.0                        40      26.9      66.5
-the record, decisions every 3 ns                    40      17.4      8.8
-the record, final bench [2]_                        40      17.3      8.3
+the first record, decisions every 3 ns              40      17.4      8.8
+the first record, final bench [2]_                  40      17.3      8.3
 latch_n 3.0 / 0.5, final bench                      40      18.3      8.2
 latch_n 4.0 / 0.5, final bench                      40      18.2      8.1
 tail 0.6 / 0.5, final bench                         40      15.9      8.2
 tail 0.6 / 0.8, final bench                         40      14.7      8.2
+the first record, present bench [3]_                40      17.0      8.2
+latch_n 6.0                                         40      16.7      8.0
+latch_n 6.0, input 6.0                              40      14.4      6.6
+reset 1.0 / 0.3                                     40      13.2      8.4
+reset 2.0 / 0.15                                    40      12.7      8.2
+reset 2.0 / 0.3                                     40      10.1      8.1
+reset 2.0 / 0.5                                     40      9.2       8.2
+reset 3.0 / 0.3                                     40      9.4       8.1
+reset 4.0 / 0.3                                     40      9.4       8.3
+reset 2.0 / 0.3, input 5.0                          40      8.9       7.3
+reset 2.0 / 0.3, latch_n 4.0 / 0.5                  40      11.0      8.0
+reset 2.0 / 0.3, latch_n 6.0 (the record)           40      10.2      8.0
 =================================================== ======= ========= =========
 
 .. [1] the worse of the two common modes in each sample, as the row takes it
 .. [2] decisions every 4 ns, the fine and coarse ramp and the line-differential
    reading of section 4
+.. [3] the bench of section 4, whose transients step by at most 10 ps; every
+   row below it uses that bench
+
+The schematic's rows keep the netlist's device order and draw alike for a
+seed (rows that change only the reset read the same k = 7 range, -5.45 to
++4.63 mV), so a change of 1 mV between them is the sizing's. The extracted
+netlist numbers its devices in the order of the layout, so each drawn sizing
+below draws other values for the same seed, and forty samples carry about
+11 % of sampling error in sigma. Each sizing was drawn by the generator,
+extracted and run with 40 samples at tt (``signoff sim ... offset --samples
+40``, the bench of section 4). Sizes not named are those of the first record.
+The last column is the row's figure, taken on the worse of the two common
+modes in each sample.
+
+=================================================== ========= ========= =========
+sizing, extracted                                   k = 0, mV k = 7, mV row, mV
+=================================================== ========= ========= =========
+the first record (``signoff run``, section 4)       19.1      12.1      20.4
+reset 2.0 / 0.3                                     18.3      9.5       19.2
+reset 2.0 / 0.5                                     15.4      10.2      16.7
+reset 2.0 / 0.3, input 5.0                          17.0      10.2      18.1
+reset 2.0 / 0.3, tail 0.8 / 0.5                     17.5      10.0      17.9
+reset 2.0 / 0.3, latch_n 4.0 / 0.5                  15.2      8.8       15.3
+reset 2.0 / 0.3, latch_n 6.0 (the record)           12.5      8.7       13.4
+reset 2.0 / 0.3, latch_n 6.0 / 0.4                  14.2      9.6       15.0
+reset 2.0 / 0.3, latch_n 8.0                        13.0      12.0      16.5
+reset 2.0 / 0.3, latch_n 6.0, latch_p 3.0           15.4      11.5      16.1
+reset 2.0 / 0.5, latch_n 6.0                        11.6      8.6       12.9
+=================================================== ========= ========= =========
+
+The record takes the reset at 2.0 / 0.3 um rather than 2.0 / 0.5 um. The two
+differ by less than the sampling error on the extracted cell, and the shorter
+device puts 2.4 um2 of gate on CLK for the four reset pfets instead of
+4.0 um2.
 
 Wider switches raise the mean at k = 0, because the pfet's channel charge
 splits between the held node and a line of 80 fF on one side and 40 fF on the
@@ -119,8 +176,8 @@ past the clock phase.
 =========
 
 The cell is drawn by ``temsa/layout/strongarm.py`` on the project's own
-device primitives and measures 8.92 um by 27.915 um (249.0 um2). It is five device rows, from the
-bottom: the input pair in its guard ring, the tail with the latch nfets and
+device primitives and measures 8.92 um by 30.215 um (269.5 um2). It is
+five device rows, from the bottom: the input pair in its guard ring, the tail with the latch nfets and
 held capacitors, the switch nfets with the logic nfets, the reset and latch
 pfets, and the switch pfets with the logic pfets. It is routed by hand on
 li, met1 and met2.
@@ -139,15 +196,19 @@ more than one channel rise on met2 slots mirrored for the two halves, and
 where a mirrored pair must cross in a channel its tracks lie between supply
 shields. The extracted couplings of each mirrored pair (HP and HN, DP and DN,
 OP and ON, OPB and ONB, OUT and OUTB, INP and INN) to any other net agree
-within 0.033 fF, and their totals within 0.022 fF. The layout's first draft
+within 0.033 fF, and their totals within 0.022 fF (extracted netlist of the
+``signoff run`` of section 4). The layout's first draft
 had 0.70 and 0.54 fF from CLK to OP and ON and 0.73 and 0.16 fF from OUTB to
 OP and from OUT to ON, which gave the extracted comparator -4.66 mV of offset
-at k = 0 with nominal models, against +0.56 mV on the schematic. The drawn
-cell gives +2.00 mV at k = 0 and +0.62 mV at k = 7 (bisection, tt). With the
-mirrored net names swapped in the extracted netlist the same run gives
-+2.78 and +1.75 mV, so the layout's own asymmetry is about 0.4 to 0.6 mV.
-Most of the rest comes from equal couplings of INP and INN (to SAMPLEB and
-to the held nodes) meeting the bench's unequal lines, 80 fF against 40 fF.
+at k = 0 with nominal models, against +0.56 mV on the schematic. The
+balanced cell of the first record gave +2.00 mV at k = 0 and +0.62 mV at
+k = 7 (bisection, tt). With the mirrored net names swapped in the extracted
+netlist the same run gave +2.78 and +1.75 mV, so the layout's own asymmetry
+was about 0.4 to 0.6 mV. Most of the rest comes from equal couplings of INP
+and INN (to SAMPLEB and to the held nodes) meeting the bench's unequal lines,
+80 fF against 40 fF. The present cell reads +2.72 mV at k = 0 and +0.90 mV
+at k = 7 on the offset bench with nominal models, in the ramp's 2 mV steps.
+The bisection and the swapped run were not repeated for it.
 
 4. Offset
 =========
@@ -182,47 +243,59 @@ offset_mv over 40 samples at tt. The table gives the extracted comparator in
 ``signoff sim signoff/cim_column_sky130.toml offset --samples 40`` at tt and,
 as a design run, at ss_cold and ff_hot.
 
-========= ====== ========= ========== ============== ==========
+========= ====== ========= ========== ============== ==============
 corner    mode   mean, mV  sigma, mV  mean + 3 sigma range, mV
-========= ====== ========= ========== ============== ==========
-tt        k = 0  +0.24     6.30       19.1           -15 to +13
-tt        k = 7  -2.12     3.33       12.1           -9 to +5
-tt        worse  -0.56     6.61       20.4           -15 to +13
-ss_cold   k = 0  -1.19     5.88       18.8           -15 to +11
-ss_cold   k = 7  +236.3    14.9       281.1          +223 to +253
-ff_hot    k = 0  +2.50     7.00       23.5           -13 to +17
-ff_hot    k = 7  -3.38     3.14       12.8           -11 to +3
-ff_hot    worse  +0.65     8.00       24.6           -13 to +17
-========= ====== ========= ========== ============== ==========
+========= ====== ========= ========== ============== ==============
+tt        k = 0  +1.55     3.65       12.5           -5.3 to +10.7
+tt        k = 7  -0.10     2.86       8.7            -5.1 to +8.9
+tt        worse  +0.83     4.20       13.4           -5.3 to +10.7
+ss_cold   k = 0  +0.18     3.22       9.8            -5.8 to +8.2
+ss_cold   k = 7  +277.5    11.1       310.7 [4]_     +252 to +283
+ff_hot    k = 0  +4.05     3.43       14.4           -3.3 to +12.7
+ff_hot    k = 7  -3.30     2.92       12.1           -9.3 to +4.7
+ff_hot    worse  +0.13     6.47       19.5           -9.3 to +12.7
+========= ====== ========= ========== ============== ==============
 
-At tt the row gives -20.39 mV against the limit of 20 mV and the design
-target of 15 mV, so it is unmet and stands in ``signoff/pending`` with the
-attempts of section 2 and below. The k = 0 common mode sets it, for the
-reason of section 2, and the extracted wiring raises its sigma from 5.37 mV
-on the schematic to 6.30 mV. Two attempts on the extracted comparator did not
-close it. The first draft of the layout had a mean of -4.65 mV at k = 0,
-which the balanced couplings of section 3 took to +0.24 mV while the sigma
-grew from 4.81 to 6.09 mV (both with the earlier reading below). A tail of 0.6 / 0.8 um, which gives 14.9 mV on the schematic,
-left the extracted comparator without a decision at k = 7 (+74 mV in every
-sample). An earlier form of the bench read the flip as the ramp's nominal
-level less half a step, on a 2 mV ramp that ended at 40 mV, and gave 19.4 mV
-for the same layout. It could not read the short-input fault, whose 40
-samples all read the ramp's end, so the bench now reads the line
-differential itself. At ss_cold and k = 7 the decisions come only far up the
-coarse ramp, because the held nodes do not reach the lines there
-(section 8).
+.. [4] 38 samples; in two the comparator did not set OUT before the ramp's
+   end at +300 mV, so the measurement is empty and the run gives no value
+
+At tt the row gives 13.4 mV against the limit of 20 mV and the design target
+of 15 mV, so it is met, and the figure is the one ``signoff run`` prints. The
+k = 0 common mode still sets it, for the reason of section 2, and the
+extracted wiring raises its sigma from 3.09 mV on the schematic to 3.65 mV.
+At ff_hot the two common modes have means of opposite sign, so the worse of
+the two in each sample spreads wider than either and the design run gives
+19.5 mV. At ss_cold and k = 7 the decisions come only far up the coarse ramp,
+because the held nodes do not reach the lines there (section 8).
+
+The first record read 20.4 mV in ``signoff run``, unmet, with a sigma of
+6.30 mV at k = 0 against 5.37 mV on the schematic. Before the latch and
+reset were resized, two attempts on its extracted cell did not close it. The
+first draft of the layout had a mean of -4.65 mV at k = 0, which the balanced
+couplings of section 3 took to +0.24 mV while the sigma grew from 4.81 to
+6.09 mV (both with the earlier reading below). A tail of 0.6 / 0.8 um, which
+gives 14.9 mV on the schematic, left the extracted comparator without a
+decision at k = 7 (+74 mV in every sample). An earlier form of the bench read
+the flip as the ramp's nominal level less half a step, on a 2 mV ramp that
+ended at 40 mV, and gave 19.4 mV for the same layout. It could not read the
+short-input fault, whose 40 samples all read the ramp's end, so the bench now
+reads the line differential itself.
 
 The spread at k = 7, where the pair sets it, is compared with the pair's
 threshold mismatch by hand, 2.80 mV for two units of 4.0 / 0.50 um a side.
-The 40 extracted samples give 3.33 mV (1.19 of it), and ``tests/test_comparator_runs.py``
+The 40 extracted samples of ``signoff run`` give 2.86 mV (1.02 of it), and ``tests/test_comparator_runs.py``
 requires 12 samples of the schematic at k = 7 to lie within 0.6 to 1.6 of
 the hand figure. The ramp itself is compared with a bisection of 12 static
 runs at the mismatch sample of seed 1 (design run, schematic, tt). At k = 0
-the ramp reads +4.60 mV against +4.24 mV. At k = 7 it reads +2.65 mV against
-+3.76 mV, 1.11 mV apart, which is past the ramp's half step of 1 mV by 0.11 mV.
-``tests/test_comparator_runs.py`` keeps that case, with a bound of 1.1 mV, as
-a listed miss. The two benches differ in their history (a slow ramp against
-one forced decision and two at the level), and the cause was not traced.
+the ramp reads +2.57 mV against +3.92 mV, and at k = 7 +2.64 mV against
++3.82 mV, 1.35 and 1.17 mV apart, past the ramp's half step of 1 mV. The
+first record gave +4.60 against +4.24 mV and +2.65 against +3.76 mV, so only
+its k = 7 case missed. ``tests/test_comparator_runs.py`` keeps both common
+modes, with a bound of 1.1 mV, as listed misses. The ramp reads low at both,
+by less than a tenth of the row's figure. The two benches differ in their
+history (a slow ramp against one forced decision and two at the level), and
+the cause was not traced. The design run starts ngspice without signoff's
+start-up settings, so it does not draw signoff's own sample of seed 1.
 
 5. Held inputs, decision time and energy
 ========================================
@@ -238,19 +311,28 @@ are half of vdd apart, and the charge drawn from VDD over one decision.
 ======= ===== ========= ========== ======== ============ ==========
 corner  mode  common, V switch, mV kick, mV decision, ps energy, fJ
 ======= ===== ========= ========== ======== ============ ==========
-tt      k = 0 1.772     +30.4      -438     756          222
-tt      k = 7 0.956     +0.9       -132     1153         176
-ss_cold k = 0 1.595     +14.0      -352     1095         156
-ss_cold k = 7 0.861     -87.4      -60      none         59
-ff_hot  k = 0 1.949     +43.7      -488     646          332
-ff_hot  k = 7 1.052     +9.3       -179     820          264
+tt      k = 0 1.772     +30.4      -419     864          269
+tt      k = 7 0.956     +0.9       -116     1573         222
+ss_cold k = 0 1.595     +14.0      -337     1264         187
+ss_cold k = 7 0.861     -60.0      -48      none         63
+ff_hot  k = 0 1.949     +43.7      -468     754          398
+ff_hot  k = 7 1.052     +9.4       -154     1147         353
 ======= ===== ========= ========== ======== ============ ==========
 
 The switch column is the held node less its line just before the clock, and
 the kick column the move of the held node after the clock. Both are common to
-the two sides within 1.5 mV and 8 mV, except at ss_cold and k = 7, where the
+the two sides within 1.5 mV and 5 mV, except at ss_cold and k = 7, where the
 held nodes have not reached the lines (section 8). The energy counts VDD
 only, not the drivers of CLK and SAMPLE.
+
+The larger latch nfets and reset pfets of the present record load OP, ON, DP
+and DN more than the first record's did. The first record took 756 ps and
+1153 ps to decide at tt (k = 0 and k = 7) and 222 fJ and 332 fJ at tt and
+ff_hot (k = 0), so the resizing for the offset row cost 14 to 40 % of decision
+time and 20 to 34 % of energy. The slowest decision, 1573 ps at tt and k = 7,
+leaves 0.7 ns of the 2.3 ns clock phase. At ff_hot the comparator alone draws
+398 fJ, twice the plan's 0.2 pJ share of the evaluation energy, which was
+already exceeded with the first record.
 
 The held-input error is compared with channel charge over the held
 capacitance. At the opening, each switch half gives half its channel charge
@@ -259,7 +341,7 @@ held capacitor and the two input units (8.3 fF/um2, thresholds of 0.45 V).
 At the clock, the pair's channels form from the held node, Cox W L of a side
 times the held level less the tail node and a threshold, over the held
 capacitor and that side. At tt and k = 0 the run gives +30.4 mV against
-+33.8 mV, and -438 mV against -572 mV, within the 0.6 to 1.6 that
++33.8 mV, and -419 mV against -554 mV, within the 0.6 to 1.6 that
 ``tests/test_comparator_runs.py`` allows. At k = 7 the two switch halves
 nearly cancel and the hand figure loses its meaning. The decision time and the
 energy are read a second time by ngspice meas on the same run (the test
@@ -272,17 +354,17 @@ The short-input fault (``tests/faults/short_comparator_input.patch``) draws
 XA1 at 0.15 um in the netlist and in the layout, and ``make cells layout``
 rebuilds both. Worked out by hand, the HP side then has (0.50 / 0.15 + 1) / 2
 = 2.17 times the strength of the HN side, and the square law at the pair's
-overdrive of the nominal run gives -263 mV at k = 0 and -90 mV at k = 7. A
-bisection of the schematic with nominal models at tt gives -129.9 mV and
--40.6 mV, because velocity saturation holds the short unit's current well
+overdrive of the nominal run gives -256 mV at k = 0 and -92 mV at k = 7. A
+bisection of the schematic with nominal models at tt gives -120.6 mV and
+-42.3 mV, because velocity saturation holds the short unit's current well
 under the ratio of lengths. Both lie far past the 20 mV limit, and the
 first form of the offset bench, whose ramp ended at 40 mV, read -41 mV at
 k = 0 and -39 to -41 mV at k = 7 in each of 40 samples of the schematic
 (``signoff sim`` with the patch applied). signoff refused that as a catch,
 because 40 equal values show no mismatch acting, and the coarse ramp and the
 line-differential reading of section 4 were added for it. In ``signoff run``
-the fault cannot be counted yet, because the row it must break is unmet
-without it (section 4), so it stands in ``signoff/pending``.
+the fault is caught by the offset row, which reads -120.7 mV with the patch
+against 13.4 mV without it (40 samples of the extracted comparator at tt).
 
 The removed-guard-ring fault (``tests/faults/removed_guard_ring.patch``)
 drops the ring's sides from the generator. DRC and LVS still pass with it,
@@ -293,33 +375,35 @@ In ``signoff run`` the fault is caught.
 =============
 
 One mismatch sample of the offset bench, both common modes on the extracted
-comparator, took 10.6 s (tt), 11.0 s (ss_cold) and 9.6 s (ff_hot) of one
-core, from the decks of the first sample of each ``signoff sim`` run above,
-run alone by ngspice. The 40 samples at tt then take about 3.5 minutes of a
-2-core machine, and the short-input fault repeats them. The transients step
-by at most 10 ps. With 2 ps the same sample took 48.8 s and read within
-6 uV of it.
+comparator of the present record, took 5.8 s (tt), 6.3 s (ss_cold) and 5.7 s
+(ff_hot) of one core, from the decks of the first sample of each run of
+section 4, run alone by ngspice on one pinned core. The 40 samples at tt then
+take about 2 minutes of a 2-core machine, and the short-input fault repeats
+them. The transients step by at most 10 ps. With 2 ps a sample of the first
+record took 48.8 s and read within 6 uV of it.
 
 8. Open items
 =============
 
 At ss_cold the comparator does not decide at the k = 7 common mode of the
-largest step (0.861 V). There both halves of each switch are near threshold,
-and the held nodes stay 85 to 155 mV under the lines from 0.86 to 1.0 V
-after the 1.3 ns sampling window (extracted netlist, static bench). The pair,
-at a held level of about 0.80 V after the kick, then does not part OP and ON
-within the 2.3 ns clock phase. It decides from about 1.0 V (1.9 ns) and
-1.05 V (1.1 ns). The record's own read port gives a step of 80.5 mV at
-ss_cold (Sizing refinement on SKY130), which puts the k = 7 reference at
-1.016 V, at the edge of that range. The attempts below were run on the
-schematic at ss_cold, 0.861 V and 5 mV of input.
+largest step (0.861 V). The present record sets OUT there only at +252 to
++283 mV of line differential, and in two of 40 samples not within the ramp
+(section 4). Both halves of each switch are near threshold at that level.
+With the first record the held nodes stayed 85 to 155 mV under the lines from
+0.86 to 1.0 V after the 1.3 ns sampling window (extracted netlist, static
+bench), and the pair, at a held level of about 0.80 V after the kick, did not
+part OP and ON within the 2.3 ns clock phase. It decided from about 1.0 V
+(1.9 ns) and 1.05 V (1.1 ns). The record's own read port gives a step of
+80.5 mV at ss_cold (Sizing refinement on SKY130), which puts the k = 7
+reference at 1.016 V, at the edge of that range. The attempts below were run
+with the first record on the schematic at ss_cold, 0.861 V and 5 mV of input.
 
 ================================================= ================ ========
 attempt                                           held less line   decides
 ================================================= ================ ========
-the record                                        -76 / -59 mV     no
+the first record                                  -76 / -59 mV     no
 switches 4.0 / 0.15 and 8.0 / 0.15 um             -70 / -50 mV     no
-the record with low-threshold switches            -5 / -3 mV       no
+the first record with low-threshold switches      -5 / -3 mV       no
 switches 4.0 and 8.0 um, hold 2.0 / 1.2 um        -71 / -55 mV     no
 ================================================= ================ ========
 
@@ -328,5 +412,5 @@ held nodes to the lines, but the pair still does not decide, so a fix needs
 both such switches and a pair that works near 0.8 V at -40 C. It is left
 open in ``signoff/pending`` under the design review (R3).
 
-The offset row itself is unmet at tt by 0.39 mV (section 4), and the
-design run at ff_hot gives 24.6 mV.
+The design run at ff_hot gives 19.5 mV (section 4), inside the limit of the
+offset row but above the design target of 15 mV.

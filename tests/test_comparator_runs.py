@@ -115,11 +115,13 @@ def test_offset_sigma_against_pelgrom(tmp_path):
 
 @needs_ngspice
 @pytest.mark.xfail(strict=True, reason=(
-    "Listed miss: at the sample of seed 1, tt and k = 7 the ramp reads 2.65 mV and a bisection of "
-    "static runs 3.76 mV, 1.11 mV apart against 1.1 mV. The ramp's flip lies 0.11 mV under the "
-    "bisection's, outside the ramp's own bracket, which the two benches' different histories "
-    "(a slow ramp against one forced decision) may explain; this was not traced."))
-def test_ramp_against_bisection(tmp_path):
-    ramp = runs.ramp_offset(RECORD, TT, "k7", runs.RAMP_SEED, tmp_path / "ramp")
-    bisected = runs.bisection_offset(RECORD, TT, "k7", runs.RAMP_SEED, tmp_path / "bisection")
+    "Listed miss: at the sample of seed 1 and tt the ramp reads 2.57 mV at k = 0 and 2.64 mV at "
+    "k = 7, and a bisection of static runs 3.92 and 3.82 mV, 1.35 and 1.17 mV apart against 1.1 mV. "
+    "The ramp's flip lies under the bisection's at both common modes, outside the ramp's own "
+    "bracket, which the two benches' different histories (a slow ramp against one forced decision) "
+    "may explain; this was not traced."))
+@pytest.mark.parametrize("mode", ["k0", "k7"])
+def test_ramp_against_bisection(tmp_path, mode):
+    ramp = runs.ramp_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "ramp")
+    bisected = runs.bisection_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "bisection")
     assert ramp == pytest.approx(bisected, abs=1.1e-3)
