@@ -112,15 +112,23 @@ def boundary_devices(devices, levels, supply):
         gate = levels[device[3]]
         return gate > 0.5 * supply if device[1] == "nfet" else gate < 0.5 * supply
 
+    # A pass that grows the group takes in the far node of at least one
+    # device, and each device does so once at most. More than len(devices) + 1
+    # passes point to a fault in the loop, which is raised rather than left
+    # to hang.
     group = {net for net in SUPPLY_NETS if net in levels}
-    grown = True
-    while grown:
+    for _ in range(len(devices) + 1):
         grown = False
         for device in devices:
             drain, source = device[2], device[4]
             if is_on(device) and (drain in group) != (source in group):
                 group.update((drain, source))
                 grown = True
+        if not grown:
+            break
+    else:
+        raise CheckError(f"the supply group still grows after {len(devices) + 1} passes "
+                         f"for a device count of {len(devices)}")
     if "VSS" in group:
         raise CheckError("an on path joins the supply to VSS in hold")
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_checks.py   cell figures against hand calculations and second runs
 # ----------------------------------------------------------------------------
+import itertools
 from types import SimpleNamespace
 
 import pytest
@@ -133,6 +134,44 @@ def test_nfet_at_half_supply_is_off():
     levels = {"VDDC": SUPPLY, "VSS": 0.0, "G": 0.5 * SUPPLY, "X": 0.5 * SUPPLY}
     crossing = checks.boundary_devices(devices, levels, SUPPLY)
     assert [(device[0], inside) for device, inside in crossing] == [("MN", ("d",))]
+
+
+def test_chain_in_reverse_takes_every_pass():
+    # Listed from the far end, the chain takes in one node per pass, so the
+    # loop needs its last allowed pass to find the group complete.
+    devices = [("MC", "nfet", "C", "G", "B", "VSS", "nfet", "1", "0.15"),
+               ("MB", "nfet", "B", "G", "A", "VSS", "nfet", "1", "0.15"),
+               ("MA", "nfet", "A", "G", "VDDC", "VSS", "nfet", "1", "0.15")]
+    levels = {"VDDC": SUPPLY, "VSS": 0.0, "G": SUPPLY}
+    crossing = checks.boundary_devices(devices, levels, SUPPLY)
+    assert [(device[0], inside) for device, inside in crossing] == [
+        ("MC", ("d", "s")), ("MB", ("d", "s")), ("MA", ("d", "s"))]
+
+
+class DriftingDevice(tuple):
+    """Device whose drain reads as a new net every time."""
+
+    def __new__(cls, *fields):
+        device = super().__new__(cls, fields)
+        device.readings = itertools.count()
+        return device
+
+    def __getitem__(self, index):
+        if index == 2:
+            reading = next(self.readings)
+            # stop an unbounded loop here so the test fails instead of hanging
+            assert reading < 100, "the supply group grows without bound"
+            return f"N{reading}"
+        return super().__getitem__(index)
+
+
+def test_endless_growth_fails():
+    # The on device always has its drain outside the group, so every pass
+    # grows it and only the bound on the passes ends the loop.
+    devices = [DriftingDevice("MD", "nfet", "X", "G", "VDDC", "VSS", "nfet", "1", "0.15")]
+    levels = {"VDDC": SUPPLY, "VSS": 0.0, "G": SUPPLY}
+    with pytest.raises(CheckError, match="still grows after 2 passes for a device count of 1"):
+        checks.boundary_devices(devices, levels, SUPPLY)
 
 
 # ---- Against ngspice at one point ------------------------------------------

@@ -90,6 +90,15 @@ def test_size_pair_is_the_least_width_on_its_step():
     assert 3 * comparator.pair_sigma(SKY130, narrower, comparator.PAIR_LENGTH) > budget
 
 
+def test_size_pair_sky130():
+    # 2.25 / 0.50 um is the least unit within the pair's 12 mV share
+    assert comparator.size_pair(SKY130) == 2.25
+
+
+def test_pair_length_is_twice_the_minimum():
+    assert comparator.PAIR_LENGTH >= 2 * SKY130.min_length
+
+
 def test_size_pair_out_of_reach_fails():
     with pytest.raises(RecordError):
         comparator.size_pair(SKY130, target=1e-4)

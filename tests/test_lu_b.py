@@ -25,6 +25,8 @@ EXPECTED = {
     "reach_inside":            [],
     "reach_exact":             [],
     "reach_past":              [((0.5, 22.0, 1.5, 22.01), 20.010)],
+    "left_exact":              [],
+    "left_past":               [((-20.001, 0.5, -20.0, 1.5), 20.001)],
     "corner_exact":            [],
     "corner_past":             [((13.998, 17.998, 14.001, 18.0), 20.001)],
     "long_strip_up":           [((0.5, 22.0, 1.5, 32.0), 30.000)],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from temsa.snm import SnmError, butterfly_snm
+from temsa.snm import RISE_ALLOWED, SnmError, butterfly_snm
 from temsa.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -169,3 +169,28 @@ def short(curves):
 def test_garbled_curves_raise(garble):
     with pytest.raises(SnmError):
         butterfly_snm(*garble(good()))
+
+
+# ---- Ripple on a falling curve ---------------------------------------------
+# The ripple sits on the last point, where the curve reads 0 V, so the rise
+# the check computes is the ripple itself with no rounding.
+
+def rippled(curve, ripple):
+    curves = good()
+    curves[curve] = curves[curve].copy()
+    assert curves[curve][-2:].tolist() == [0.0, 0.0]
+    curves[curve][-1] = ripple
+    return curves
+
+
+@pytest.mark.parametrize("curve", [1, 3], ids=["q-forced", "qb-forced"])
+def test_ripple_at_the_tolerance_is_flattened(curve):
+    result = butterfly_snm(*rippled(curve, RISE_ALLOWED))
+    assert result.lobe_low_q == pytest.approx(0.885 / 1.9, rel=1e-9)
+    assert result.lobe_high_q == pytest.approx(1.835 / 1.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("curve", [1, 3], ids=["q-forced", "qb-forced"])
+def test_ripple_past_the_tolerance_fails(curve):
+    with pytest.raises(SnmError, match="not an inverting"):
+        butterfly_snm(*rippled(curve, 1.001e-3))

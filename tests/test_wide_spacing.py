@@ -102,6 +102,14 @@ def test_least_width_of_a_gap(narrow_first, layers, tmp_path):
     assert "0.500 um wide" in violation.text
 
 
+@pytest.mark.parametrize("narrow_first", (True, False))
+def test_least_width_over_stepped_edges(narrow_first, layers, tmp_path):
+    violation, = _check(generate.metal3_stepped_edge(tmp_path, layers, narrow_first))
+    assert "spacing 0.215 um" in violation.text
+    assert "0.500 um wide" in violation.text
+    assert violation.box == pytest.approx((0, 0.60, 4.0, 0.835), abs=1e-6)
+
+
 # ---- Command line ----------------------------------------------------------
 def test_command_line_fails_on_violation(layers, tmp_path, capsys):
     path = generate.metal3_wide_under(tmp_path, layers)

@@ -63,6 +63,24 @@ def reach_past(folder):
     return _strip_above_tie(folder, "reach_past", 20.01)
 
 
+def _strip_left_of_tie(folder, name, far_end):
+    """N+ strip level with the tie, its far end far_end um left of the tie's left edge."""
+    case = _Case()
+    case.tie(*TIE)
+    case.box("Activ", TIE[0] - far_end, 0.5, TIE[0] - 1.0, 1.5)
+    return case.write(folder, name)
+
+
+def left_exact(folder):
+    # far end exactly 20.000 um left of the tie
+    return _strip_left_of_tie(folder, "left_exact", 20.0)
+
+
+def left_past(folder):
+    # far end 20.001 um left of the tie, so only the strip's left edge fails
+    return _strip_left_of_tie(folder, "left_past", 20.001)
+
+
 def corner_exact(folder):
     # far corner 12 um right of and 16 um above the tie's corner, 20.000 um away
     case = _Case()
@@ -177,10 +195,10 @@ def no_nplus(folder):
     return case.write(folder, "no_nplus")
 
 
-CASES = (reach_inside, reach_exact, reach_past, corner_exact, corner_past,
-         long_strip_up, long_strip_down, two_parts, two_ties_inside, two_ties_inside_swapped,
-         two_ties_past, two_ties_past_swapped, nplus_in_nwell, across_nwell_inside,
-         across_nwell_past, no_tie, no_nplus)
+CASES = (reach_inside, reach_exact, reach_past, left_exact, left_past, corner_exact,
+         corner_past, long_strip_up, long_strip_down, two_parts, two_ties_inside,
+         two_ties_inside_swapped, two_ties_past, two_ties_past_swapped, nplus_in_nwell,
+         across_nwell_inside, across_nwell_past, no_tie, no_nplus)
 
 
 # ---- Garbled layer maps ----------------------------------------------------
