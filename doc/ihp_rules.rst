@@ -41,8 +41,8 @@ largest distance found (from its corners, its points near 20 um and a sample
 grid inside it, so it can read short by up to that grid's pitch).
 
 The cases are drawn by ``tests/cases/lu_b/generate.py``: a strip ending
-19.990, 20.000 and 20.010 um from a tie, a diagonal of exactly 20 um and one
-0.6 nm past, a long strip with one end near a tie, two ties at 19.5 and
+19.990, 20.000 and 20.010 um above a tie, a strip to the left of a tie ending
+20.000 and 20.001 um from it, a diagonal of exactly 20 um and one 0.6 nm past, a long strip with one end near a tie, two ties at 19.5 and
 23.5 um from a strip's middle in both drawing orders, N+ inside an NWell, a
 tie across a 10 um NWell at 19 and 21 um, no tie at all and no N+ at all.
 
@@ -75,7 +75,8 @@ The test cases are drawn at test time by ``tests/cases/wide_spacing/generate.py`
 one function per case, each stating the width, run and spacing it draws: one
 case just inside and one just past each width, run and spacing threshold, on
 Metal1, Metal3 (with the first tier also on Metal2, Metal4 and Metal5) and
-TopMetal2.
+TopMetal2. A line of a 0.50 um and a 0.62 um half facing one gap, in both
+drawing orders, must be reported at the lesser width.
 
 The first run on the SG13G2 cells found four gaps in bitcell_stack: where two
 rows meet, their half rails of VDDC join into a 0.40 um line, and a Metal1 pad
