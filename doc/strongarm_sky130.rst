@@ -347,6 +347,30 @@ nearly cancel and the hand figure loses its meaning. The decision time and the
 energy are read a second time by ngspice meas on the same run (the test
 requires 2 ps and 2 %).
 
+The same design run repeats the static bench at ff_hot with no differential
+and writes every node of the cell, and the project's overvoltage check
+(``python -m temsa.overvoltage``) takes the largest gate-source, gate-drain,
+gate-bulk and drain-source voltage of every device over the three decisions
+against 1.98 V, the specification's highest corner supply. The worst of each
+is given below at the k = 0 common mode.
+
+===== ====== ======= ======= ==================================================
+pair  device peak, V at, ns  where
+===== ====== ======= ======= ==================================================
+vgs   XBN2   2.438   1.560   ON above VDD just after the clock edge
+vgd   XBN2   2.438   1.560   the same node
+vgb   XLN2   2.438   1.560   the same node, gate of the latch nfet
+vds   XG2    2.140   1.942   OUT to G1 in the output latch
+===== ====== ======= ======= ==================================================
+
+When CLK rises, the reset pfets turn off and their channel charge and
+overlap carry the edge onto OP and ON, which float at VDD at that moment and
+are pushed to 0.46 V above it. The first record's smaller reset pfets gave
+2.31 V, so the check fails with either. It is open in ``signoff/pending``.
+``tests/test_comparator_runs.py`` compares the run at one point with a hand
+figure: the reset pfets and the tail see exactly the corner's supply from
+gate to source, because CLK swings from 0 V to vdd.
+
 6. Faults
 =========
 
@@ -414,3 +438,7 @@ open in ``signoff/pending`` under the design review (R3).
 
 The design run at ff_hot gives 19.5 mV (section 4), inside the limit of the
 offset row but above the design target of 15 mV.
+
+At ff_hot, OP and ON rise to 2.44 V when the clock turns the reset pfets off,
+and 32 of the 35 devices see more than 1.98 V between two terminals at some
+moment of the static bench (section 5).

@@ -16,6 +16,7 @@ from temsa.first_order import _table
 from temsa.kits import KitError
 from temsa.measure import MeasureError, crossing
 from temsa.netlist import render_strongarm
+from temsa import overvoltage
 from temsa.record import ROOT, RecordError
 from temsa.record import load_kit as load_cell_record
 from temsa.series import finite_series
@@ -27,6 +28,9 @@ COMMON_MODES   = ("k0", "k7")
 OVERDRIVE      = 1e-3          # V, half a ramp step, the least the offset bench resolves
 FORCED         = 0.2           # V, first decision of the static bench, INN high
 WAVES_FILE     = "static.txt"
+NODES_FILE     = "nodes.txt"
+CELL_FILE      = "strongarm.spice"
+INSTANCE       = "xdut inp inn sample clk out outb vdd 0 strongarm"
 WAVES          = ("time", "v(inp)", "v(inn)", "v(xdut.hp)", "v(xdut.hn)", "v(xdut.op)", "v(xdut.on)",
                   "v(xdut.tail)", "v(out)", "i(vdd)")
 DECISIONS      = 3
@@ -75,7 +79,7 @@ class Timing:
         return cls(start + comparator.OPENING, clock, DECISIONS * comparator.PERIOD)
 
 
-def static_deck(header, cells_text, vdd, level, differential):
+def static_deck(header, cells_text, vdd, level, differential, nodes=()):
     period = comparator.PERIOD
     edge = comparator.EDGE
     sample = (f"pulse(0 {vdd:g} {comparator.SAMPLE_RISE:g} {edge:g} {edge:g} "
@@ -97,13 +101,15 @@ def static_deck(header, cells_text, vdd, level, differential):
         f"cinp   inp    0   {HELD_SIDE_LOAD['inp']:g}",
         f"rinn   srcn   inn 2k",
         f"cinn   inn    0   {HELD_SIDE_LOAD['inn']:g}",
-        "xdut inp inn sample clk out outb vdd 0 strongarm",
+        INSTANCE,
         "bsplit split  0   v = abs(v(xdut.op) - v(xdut.on))",
         ".control",
         *WRDATA_SETUP,
         f"tran 1p {DECISIONS * period:g}",
         f"wrdata {WAVES_FILE} " + " ".join(WAVES[1:]),
     ]
+    if nodes:
+        lines.append(f"wrdata {NODES_FILE} " + " ".join(nodes))
     timing = Timing.last()
     lines += [
         f"meas tran heldp find v(xdut.hp) at={timing.clock - edge:g}",
@@ -175,14 +181,14 @@ def read_static(folder, vdd, figures):
                          None if parted is None else parted - timing.clock, -vdd * figures["drawn"])
 
 
-def static_run(record, corner, mode, differential, folder, cell_text=None, mismatch_seed=None):
+def static_run(record, corner, mode, differential, folder, cell_text=None, mismatch_seed=None, nodes=()):
     cell_record = load_cell_record(record.kit.name)
     level = common_mode(cell_record.detector_swing, corner.vdd, mode)
     header = model_header(record.kit.name, corner.process, corner.temp, mismatch=mismatch_seed is not None)
     if mismatch_seed is not None:
         header += f".option seed={mismatch_seed}\n"
     cells_text = cell_text if cell_text is not None else render_strongarm(record)
-    deck = static_deck(header, cells_text, corner.vdd, level, differential)
+    deck = static_deck(header, cells_text, corner.vdd, level, differential, nodes)
     figures = run(deck, folder, record.kit, expected=("heldp", "heldn", "outlate", "parted", "drawn"),
                   may_miss=("parted",))
     result = read_static(folder, corner.vdd, figures)
@@ -269,9 +275,33 @@ def bisection_offset(record, corner, mode, seed, folder, span=comparator.SPAN, s
     return (low + high) / 2
 
 
+# ---- Terminal voltages -----------------------------------------------------
+
+def overvoltage_run(record, corner, mode, folder, limit):
+    """Report of the overvoltage check on the static bench's three decisions
+    with no differential, every node of the cell written."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / CELL_FILE
+    cell.write_text(render_strongarm(record))
+    try:
+        subcircuit = overvoltage.read_netlist(cell, "strongarm")
+        prefix, connections = overvoltage.parse_instance(INSTANCE, subcircuit)
+        nodes = list(overvoltage.needed_columns(subcircuit, prefix, connections))
+        static_run(record, corner, mode, 0.0, folder, nodes=nodes)
+        return overvoltage.check(cell, "strongarm", INSTANCE, folder / NODES_FILE, limit)
+    except overvoltage.OvervoltageError as error:
+        raise ComparatorRunError(str(error)) from None
+
+
+def pair_peak(stress, pair):
+    return next(peak for peak in stress.peaks if peak.pair == pair)
+
+
 # ---- Datasheet runs --------------------------------------------------------
 
 DATASHEET_CORNERS = ("tt", "ss_cold", "ff_hot")
+STRESS_CORNER     = "ff_hot"
 RAMP_SEED         = 1
 FAULT_SPAN        = 0.3         # V
 
@@ -358,7 +388,29 @@ def design_runs(kit_name, folder, jobs=6):
     blocks.append(f"Mismatch sample of seed {RAMP_SEED} at tt, offset bench ramp against "
                   f"{BISECTION_STEPS} bisection steps\n"
                   + _table(["mode", "ramp mV", "bisection mV", "difference mV"], rows))
+
+    # largest terminal voltages at the highest supply
+    try:
+        limit = overvoltage.kit_limit(kit_name)
+    except overvoltage.OvervoltageError as error:
+        raise ComparatorRunError(str(error)) from None
+    stress_corner = find_corner(corners, STRESS_CORNER)
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        reports = dict(zip(COMMON_MODES, pool.map(
+            lambda mode: overvoltage_run(record, stress_corner, mode, folder / f"stress_{mode}", limit),
+            COMMON_MODES)))
+    rows = []
+    for mode, report in reports.items():
+        for pair, _, _ in overvoltage.PAIRS:
+            stress = max(report.devices, key=lambda item: pair_peak(item, pair).value)
+            peak = pair_peak(stress, pair)
+            rows.append([mode, f"v{pair}", stress.device.name, f"{peak.value:.3f}",
+                         f"{peak.time * 1e9:.3f}", "above" if report.above(stress) else "within"])
+    blocks.append(f"Largest terminal voltage of any device at {STRESS_CORNER}, static bench with no "
+                  f"differential, every node over its three decisions, against {limit:g} V\n"
+                  + _table(["mode", "pair", "device", "peak V", "at ns", "limit"], rows))
     return "\n\n".join(blocks) + "\n"
+
 
 
 def main(argv=None):

@@ -125,3 +125,17 @@ def test_ramp_against_bisection(tmp_path, mode):
     ramp = runs.ramp_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "ramp")
     bisected = runs.bisection_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "bisection")
     assert ramp == pytest.approx(bisected, abs=1.1e-3)
+
+
+# ---- Terminal voltages at ff_hot -------------------------------------------
+# CLK swings from 0 V to vdd with the reset pfets' sources on VDD and the
+# tail's on VSS, so both see exactly the corner's supply from gate to source.
+
+@needs_ngspice
+def test_overvoltage_run_against_hand(tmp_path):
+    corner = find_corner(load_corners("sky130"), "ff_hot")
+    report = runs.overvoltage_run(RECORD, corner, "k0", tmp_path, corner.vdd)
+    stresses = {stress.device.name: stress for stress in report.devices}
+    assert len(stresses) == 35
+    for name in ("XR1", "XR2", "XR3", "XR4", "XT"):
+        assert runs.pair_peak(stresses[name], "gs").value == pytest.approx(corner.vdd, abs=1e-3)
