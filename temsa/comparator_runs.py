@@ -189,8 +189,9 @@ def static_run(record, corner, mode, differential, folder, cell_text=None, misma
         header += f".option seed={mismatch_seed}\n"
     cells_text = cell_text if cell_text is not None else render_strongarm(record)
     deck = static_deck(header, cells_text, corner.vdd, level, differential, nodes)
+    # a mismatch sample starts as signoff does, so the seed draws signoff's own sample
     figures = run(deck, folder, record.kit, expected=("heldp", "heldn", "outlate", "parted", "drawn"),
-                  may_miss=("parted",))
+                  may_miss=("parted",), signoff_start=mismatch_seed is not None)
     result = read_static(folder, corner.vdd, figures)
     for wave, meas in zip(result.held, result.meas_held):
         if abs(wave - meas) > READ_TOLERANCE:
@@ -243,14 +244,15 @@ def short_unit_hand(record, kicked, tail):
 # ---- Ramp against bisection ------------------------------------------------
 
 def ramp_offset(record, corner, mode, seed, folder, cell_text=None):
-    """Offset of one mismatch sample from the signoff offset bench, V."""
+    """Offset of one mismatch sample from the signoff offset bench, V,
+    started as signoff starts it, so a seed gives signoff's own sample."""
     bench = (ROOT / "benches" / record.kit.name / "offset.sp").read_text()
     header = model_header(record.kit.name, corner.process, corner.temp, mismatch=True)
     header += f".option seed={seed}\n.param vdd = {corner.vdd:g}\n"
     cells_text = cell_text if cell_text is not None else render_strongarm(record)
     title, body = bench.split("\n", 1)
     deck = "\n".join([title, header, cells_text, body, ".end", ""])
-    run(deck, folder, record.kit)
+    run(deck, folder, record.kit, signoff_start=True)
     name = f"offset_{mode}_mv"
     text = (Path(folder) / "deck.out").read_text()
     values = [line.split("=")[1] for line in text.splitlines() if line.startswith(name + " =")]

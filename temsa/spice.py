@@ -16,6 +16,18 @@ ERROR = re.compile(r"\berror\b|failed|could not find|unknown (?:subckt|model|dev
 
 SPICEINIT = "set num_threads=1\n"
 
+# ---- Sign-off start-up -----------------------------------------------------
+# The start-up lines that signoff gives ngspice, for runs set beside its
+# samples. Under ngbehavior=hsa one seed draws other mismatch values than on a
+# plain start. On SG13G2 signoff loads the kit's osdi models itself, so there
+# the kit's own start-up file is kept and only the generic lines are added.
+
+SIGNOFF_SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+SIGNOFF_KIT_LINES = {
+    "sky130": ("set ngbehavior=hsa",),
+    "sg13g2": (),
+}
+
 
 class SpiceError(RuntimeError):
     pass
@@ -40,33 +52,44 @@ def model_header(kit_name, process, temp, mismatch=False):
     return f".lib {library} {section}\n.temp {float(temp):g}\n"
 
 
-def prepare(folder, kit):
-    """Start-up file of kit in folder, and the environment of an ngspice run there."""
+def start_lines(kit, signoff_start=False):
+    """The project's own start-up lines, or signoff's for kit."""
+    if not signoff_start:
+        return SPICEINIT
+    if kit.name not in SIGNOFF_KIT_LINES:
+        raise SpiceError(f"signoff's start-up lines of {kit.name} are not known")
+    return "\n".join(SIGNOFF_SPICEINIT + SIGNOFF_KIT_LINES[kit.name]) + "\n"
+
+
+def prepare(folder, kit, signoff_start=False):
+    """Start-up file of kit in folder, and the environment of an ngspice run
+    there; signoff_start writes signoff's start-up lines in place of the
+    project's own."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = SPICEINIT
+    text = start_lines(kit, signoff_start)
     if kit.spiceinit:
         path = Path(kit.spiceinit.replace("$PDK_ROOT", pdk_root()))
         if not path.is_file():
             raise SpiceError(f"ngspice start-up file {path} of {kit.name} not found")
-        text = path.read_text() + "\n" + SPICEINIT
+        text = path.read_text() + "\n" + text
     (folder / ".spiceinit").write_text(text)
     return dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=pdk_root(), **dict(kit.environment))
 
 
-def run(deck, folder, kit, expected=(), may_miss=()):
+def run(deck, folder, kit, expected=(), may_miss=(), signoff_start=False):
     """Runs one deck of kit with ngspice in folder and returns its @figures.
 
     Every name in expected must be printed unless it is in may_miss. Any
     error line, a failed measurement, an unparsed @ line or a non-zero exit
-    fails the run.
+    fails the run. signoff_start starts ngspice as signoff does, see prepare.
     """
     executable = shutil.which("ngspice")
     if executable is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    environment = prepare(folder, kit)
+    environment = prepare(folder, kit, signoff_start)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)

@@ -109,17 +109,33 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     assert 0.6 <= statistics.stdev(offsets) / hand <= 1.6
 
 
+# ---- Signoff's own sample --------------------------------------------------
+# Sample 1 at tt as printed by
+#   signoff sim signoff/cim_column_sky130.toml offset --schematic --corner tt --samples 2
+# which refuses a single sample. The ramp of seed 1 must draw the same sample
+# and read it to 1 uV.
+
+SIGNOFF_SAMPLE_MV = {"k0": 2.57612, "k7": 0.676427}
+
+
+@needs_ngspice
+@pytest.mark.parametrize("mode", ["k0", "k7"])
+def test_ramp_draws_signoffs_sample(tmp_path, mode):
+    offset = runs.ramp_offset(RECORD, TT, mode, 1, tmp_path)
+    assert offset * 1e3 == pytest.approx(SIGNOFF_SAMPLE_MV[mode], abs=1e-3)
+
+
 # ---- Ramp against bisection ------------------------------------------------
 # The ramp reads within its half step of 1 mV, plus the bisection's own
 # resolution.
 
 @needs_ngspice
 @pytest.mark.xfail(strict=True, reason=(
-    "Listed miss: at the sample of seed 1 and tt the ramp reads 2.57 mV at k = 0 and 2.64 mV at "
-    "k = 7, and a bisection of static runs 3.92 and 3.82 mV, 1.35 and 1.17 mV apart against 1.1 mV. "
-    "The ramp's flip lies under the bisection's at both common modes, outside the ramp's own "
-    "bracket, which the two benches' different histories (a slow ramp against one forced decision) "
-    "may explain; this was not traced."))
+    "Listed miss: at signoff's sample of seed 1 and tt the ramp reads 2.58 mV at k = 0 and 0.68 mV "
+    "at k = 7, and a bisection of static runs 3.74 and 2.45 mV, 1.17 and 1.78 mV apart against "
+    "1.1 mV. The ramp's flip lies under the bisection's at both common modes, outside the ramp's "
+    "own bracket, which the two benches' different histories (a slow ramp against one forced "
+    "decision) may explain; this was not traced."))
 @pytest.mark.parametrize("mode", ["k0", "k7"])
 def test_ramp_against_bisection(tmp_path, mode):
     ramp = runs.ramp_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "ramp")
