@@ -366,7 +366,8 @@ vds   XG2    2.140   1.942   OUT to G1 in the output latch
 When CLK rises, the reset pfets turn off and their channel charge and
 overlap carry the edge onto OP and ON, which float at VDD at that moment and
 are pushed to 0.46 V above it. The first record's smaller reset pfets gave
-2.31 V, so the check fails with either. It is open in ``signoff/pending``.
+2.31 V, so the check fails with either. It is open in ``signoff/pending``
+under the design review (R27).
 ``tests/test_comparator_runs.py`` compares the run at one point with a hand
 figure: the reset pfets and the tail see exactly the corner's supply from
 gate to source, because CLK swings from 0 V to vdd.
