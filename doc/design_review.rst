@@ -183,13 +183,120 @@ its findings came from a simulation.
      - low
      - 40 samples at tt at both common modes, each flip point from one
        transient on a slow ramp; ss_cold and ff_hot as a design run
-     - offset bench, 40 samples at tt in ``signoff run``, about 11 s of one
+     - offset bench, 40 samples at tt in ``signoff run``, about 6 s of one
        core per sample on the extracted comparator (section 7 of the
        StrongARM comparator datasheet); ss_cold and ff_hot from ``signoff
        sim ... --corner``
      - done; the row is met
 
-3. Cases of the outside review and of the bitcell work
+3. Findings of the third round
+==============================
+
+The third round concerns the comparator's working window, its front end on
+falling lines and the step fault. Its findings came from schematic probes of
+the first comparator and read port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 38 22
+
+   * - finding
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R16
+     - high
+     - the comparator's window floor is a measured figure per corner, and
+       the k = 7 level stays 50 mV over it, which bounds the largest step
+     - ``python -m temsa.frontend`` on falling lines per corner and level
+       (section 8 of the StrongARM comparator datasheet); the band itself in
+       the read-port band issue
+     - floor measured: 1.40 to 1.58 V on the schematic with the present
+       switches; band open
+   * - R17
+     - medium
+     - the narrow read pull-down fault has two entries, spec:rbl_step and
+       the short bench's decision_errors row
+     - both entries on the extracted column
+     - open, column not built (``signoff/pending``)
+   * - R18
+     - medium
+     - runs set beside a signoff sample start ngspice as signoff does
+     - ``tests/test_comparator_runs.py`` reproduces signoff's schematic
+       sample of seed 1 at both common modes to 1 uV, and repeats the ramp
+       against bisection on that sample
+     - done; the ramp against bisection stays a listed miss at both common
+       modes
+   * - R19
+     - high
+     - a floor target of 0.65 VDD (1.05 V) at ss_cold and sf_cold, reached
+       on the named devices; counts 7 and 8 at k = 7 through the comparator
+       at the cold corners before the band is fixed
+     - ``python -m temsa.frontend`` floors at ss_cold and sf_cold; the run
+       of 7 and 8 array cells against 15 reference cells
+     - open: floors of 1.52 and 1.53 V with the present switches; the run
+       of 7 and 8 cells is not built
+   * - R20
+     - medium
+     - the floor is the lowest level from which every level up to VDD
+       decides right, in steps of 10 mV, on a sequence that copies the
+       column
+     - ``temsa.frontend.floor`` takes the unbroken run from the top of a
+       10 mV scan on falling lines (``tests/test_frontend.py``, including a
+       bad level above good ones)
+     - done
+   * - R21
+     - medium
+     - the offset bench takes k = 7 at VDD less 7.5 times the record's step
+       at tt, written from the record
+     - offset bench in ``signoff run``
+     - open: the bench still takes 7.5 steps of vdd / 16, and the record
+       holds no step at tt
+   * - R22
+     - medium
+     - the energy budget counts the held nodes in every line
+     - short bench energy_pj on the column at ff_hot
+     - open, column not built; the comparator alone draws 398 fJ at ff_hot
+       (section 5 of the StrongARM comparator datasheet)
+   * - R23
+     - low
+     - the short bench's project row decision_errors takes the second
+       narrow read pull-down entry, and no fault targets the pattern bench
+     - configuration of the column's faults
+     - open, column not built
+   * - R24
+     - high
+     - the held-input gain is a design figure of at least 0.9 at every
+       corner and level, the floor counts only levels that meet it, and the
+       front end is a bootstrapped nfet switch with equal line loads
+     - ``python -m temsa.frontend``, gain per corner and level, compared
+       with the switch's resistance and the held capacitance by hand at
+       ss_cold and 1.3 V (``tests/test_frontend.py``)
+     - gain measured: at least 0.9 only from 1.40 to 1.58 V with the
+       present switches; bootstrapped switch not built
+   * - R25
+     - high
+     - the read wordlines stay high until the switches have opened
+     - the column's control sequence
+     - open, column not built
+   * - R26
+     - medium
+     - none in the read port; the front end must follow the falling lines
+     - as R24
+     - open with R24
+   * - R27
+     - high
+     - equal line loads, a switch sized to the held node with its energy in
+       the comparator's share, and an own check of every device's largest
+       terminal voltage at ff_hot
+     - ``python -m temsa.overvoltage`` (``tests/test_overvoltage.py``),
+       applied by ``python -m temsa.comparator_runs`` at ff_hot
+     - check built; the present comparator reaches 2.44 V on OP and ON at
+       the clock edge, open in ``signoff/pending``; bootstrapped switch not
+       built
+
+4. Cases of the outside review and of the bitcell work
 ======================================================
 
 The outside review of the plan gave four cases, and the first bitcell gave

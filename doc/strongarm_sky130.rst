@@ -266,7 +266,7 @@ extracted wiring raises its sigma from 3.09 mV on the schematic to 3.65 mV.
 At ff_hot the two common modes have means of opposite sign, so the worse of
 the two in each sample spreads wider than either and the design run gives
 19.5 mV. At ss_cold and k = 7 the decisions come only far up the coarse ramp,
-because the held nodes do not reach the lines there (section 8).
+because the held nodes do not reach the lines there (section 9).
 
 The first record read 20.4 mV in ``signoff run``, unmet, with a sigma of
 6.30 mV at k = 0 against 5.37 mV on the schematic. Before the latch and
@@ -286,16 +286,18 @@ threshold mismatch by hand, 2.80 mV for two units of 4.0 / 0.50 um a side.
 The 40 extracted samples of ``signoff run`` give 2.86 mV (1.02 of it), and ``tests/test_comparator_runs.py``
 requires 12 samples of the schematic at k = 7 to lie within 0.6 to 1.6 of
 the hand figure. The ramp itself is compared with a bisection of 12 static
-runs at the mismatch sample of seed 1 (design run, schematic, tt). At k = 0
-the ramp reads +2.57 mV against +3.92 mV, and at k = 7 +2.64 mV against
-+3.82 mV, 1.35 and 1.17 mV apart, past the ramp's half step of 1 mV. The
-first record gave +4.60 against +4.24 mV and +2.65 against +3.76 mV, so only
-its k = 7 case missed. ``tests/test_comparator_runs.py`` keeps both common
-modes, with a bound of 1.1 mV, as listed misses. The ramp reads low at both,
-by less than a tenth of the row's figure. The two benches differ in their
-history (a slow ramp against one forced decision and two at the level), and
-the cause was not traced. The design run starts ngspice without signoff's
-start-up settings, so it does not draw signoff's own sample of seed 1.
+runs at the mismatch sample of seed 1 (design run, schematic, tt). Both
+start ngspice as signoff does, so they draw signoff's own sample, and
+``tests/test_comparator_runs.py`` requires the ramp to reproduce the
+figures that ``signoff sim ... --schematic`` prints for that sample
+(+2.576 and +0.676 mV) to 1 uV. At k = 0 the ramp reads +2.58 mV against
++3.74 mV, and at k = 7 +0.68 mV against +2.45 mV, 1.17 and 1.78 mV apart,
+past the ramp's half step of 1 mV. The test keeps both common modes, with a
+bound of 1.1 mV, as listed misses. The ramp reads low at both, by less than
+a sixth of the row's figure. The two benches differ in their history (a
+slow ramp against one forced decision and two at the level), and the cause
+was not traced. On a plain start, which drew another sample, the first
+record gave +4.60 against +4.24 mV and +2.65 against +3.76 mV.
 
 5. Held inputs, decision time and energy
 ========================================
@@ -322,7 +324,7 @@ ff_hot  k = 7 1.052     +9.4       -154     1147         353
 The switch column is the held node less its line just before the clock, and
 the kick column the move of the held node after the clock. Both are common to
 the two sides within 1.5 mV and 5 mV, except at ss_cold and k = 7, where the
-held nodes have not reached the lines (section 8). The energy counts VDD
+held nodes have not reached the lines (section 9). The energy counts VDD
 only, not the drivers of CLK and SAMPLE.
 
 The larger latch nfets and reset pfets of the present record load OP, ON, DP
@@ -407,7 +409,66 @@ take about 2 minutes of a 2-core machine, and the short-input fault repeats
 them. The transients step by at most 10 ps. With 2 ps a sample of the first
 record took 48.8 s and read within 6 uV of it.
 
-8. Open items
+8. Front end on falling lines
+=============================
+
+The design run ``python -m temsa.frontend --kit sky130`` (output in
+``doc/strongarm_sky130_frontend.txt``, written by ``make doc``) runs the
+comparator on a sequence that copies the column. The lines and the held
+nodes start at vdd with the comparator in reset. A current on each line,
+REFBL on 80 fF and RBL on 40 fF, brings it to its level at the opening of the
+switches 500 ps later and keeps it falling until the clock, 100 ps after the
+opening. Short runs before each decision trim REFBL's current until the lines
+land 5 mV apart at the opening, with either sign. Every level from 10 mV
+under vdd down to half of vdd is run in 10 mV steps with nominal models, on
+the schematic and on the extracted netlist of section 4.
+
+The held-input gain is the held differential just before the clock over the
+line differential at the opening, from the two signs, and the held offset is
+what is left of the held differential when the two signs are averaged. A
+level is right when both signs part OP and ON within the clock phase and set
+OUT the right way, from an OUT that starts on the wrong side. The floor is
+the lowest level from which every level up to vdd is right with a gain of at
+least 0.9. The floors and the largest held offset over the levels above them
+are given below.
+
+======== ===== ============ ============ ============== ==============
+corner   vdd   floor, sch.  floor, ext.  offset, sch.   offset, ext.
+======== ===== ============ ============ ============== ==============
+tt       1.80  1.56 V       1.48 V       1.69 mV        3.93 mV
+ss_cold  1.62  1.52 V       1.46 V       1.65 mV        4.59 mV
+ff_hot   1.98  1.58 V       none         1.77 mV        -
+sf_cold  1.62  1.53 V       1.47 V       1.72 mV        4.60 mV
+fs_hot   1.62  1.40 V       none         1.20 mV        -
+======== ===== ============ ============ ============== ==============
+
+With the present CMOS switches every floor is set by the gain. Below it the
+held nodes lag further behind the falling lines (at ss_cold on the schematic,
+98 mV at 1.3 V and 544 mV at 1.0 V), because the nfet half turns off as the
+line falls and the pfet half's resistance rises. The floor target of 1.05 V
+at ss_cold and sf_cold is not met, and the held offset, 1.2 to 1.8 mV on the
+schematic and 3.4 to 4.6 mV on the extracted cell, is over the 1 mV target.
+
+The extracted cell has no floor at ff_hot and fs_hot, because it is wrong at
+the top of the window. At ff_hot it leaves OUT low on +5 mV from 1.91 to
+1.97 V, although the held differential is +8.1 mV at 1.97 V, so its own
+offset there is larger than that. At fs_hot the positive run from 1.59 to
+1.61 V does not part OP and ON within the 2.28 ns clock phase, and 1.58 V
+takes 2.27 ns. The extracted
+cell of the first record fails the same way at ff_hot, while at fs_hot it
+decided from 1.61 V in 2.25 ns and from 1.59 V in 2.08 ns (same run, six
+levels), so the larger latch nfets and reset pfets cost the top of the
+window at fs_hot its last 0.1 ns. The k = 0 level at fs_hot, 1.595 V, lies
+in that range.
+
+The gain is compared with a hand figure at one point. At ss_cold and 1.3 V
+the run gives 0.527. The switch's two halves carry 1 mV with 3.13 kOhm in a
+DC run at that level, and with the held capacitance of 73 fF by hand the RC
+follows the 500 ps ramp with a gain of 0.594, so the run's lag is 1.17 of
+the hand lag. ``tests/test_frontend.py`` requires 0.6 to 1.6, and reads a
+behavioural front end of set gain within 0.02.
+
+9. Open items
 =============
 
 At ss_cold the comparator does not decide at the k = 7 common mode of the
