@@ -163,31 +163,30 @@ def metal3_stepped_gap(folder, layers, near_first):
     return _write(folder, name, layers, {"Metal3": shapes})
 
 
-def metal3_stepped_width(folder, layers, narrow_first):
-    """Line 0.50 um wide over one half of 4 um and 0.60 um over the other,
-    top edges level at 0.60, the narrow line 0.235 um above."""
+def _stepped_line(folder, layers, name, narrow_first, wide_top):
+    """Line 0.50 um wide (top at 0.60) over one half of 4 um and reaching
+    wide_top over the other, under a line from 0.835."""
     narrow, wide = (0, 2.0), (2.0, 4.0)
     if not narrow_first:
         narrow, wide = wide, narrow
     shapes = [(narrow[0], 0.10, narrow[1], 0.60),
-              (wide[0], 0, wide[1], 0.60),
+              (wide[0], 0, wide[1], wide_top),
               (0, 0.835, 4.0, 1.035)]
-    name = f"metal3_stepped_width_{'narrow' if narrow_first else 'wide'}_first"
+    name = f"{name}_{'narrow' if narrow_first else 'wide'}_first"
     return _write(folder, name, layers, {"Metal3": shapes})
+
+
+def metal3_stepped_width(folder, layers, narrow_first):
+    """Line 0.50 um wide over one half of 4 um and 0.60 um over the other,
+    top edges level at 0.60, the narrow line 0.235 um above."""
+    return _stepped_line(folder, layers, "metal3_stepped_width", narrow_first, 0.60)
 
 
 def metal3_stepped_edge(folder, layers, narrow_first):
     """Line 0.50 um wide over one half of 4 um and 0.62 um over the other,
     top edges at 0.60 and 0.62, the narrow line from 0.835, so the two top
     edges face it 0.235 um and 0.215 um apart."""
-    narrow, wide = (0, 2.0), (2.0, 4.0)
-    if not narrow_first:
-        narrow, wide = wide, narrow
-    shapes = [(narrow[0], 0.10, narrow[1], 0.60),
-              (wide[0], 0, wide[1], 0.62),
-              (0, 0.835, 4.0, 1.035)]
-    name = f"metal3_stepped_edge_{'narrow' if narrow_first else 'wide'}_first"
-    return _write(folder, name, layers, {"Metal3": shapes})
+    return _stepped_line(folder, layers, "metal3_stepped_edge", narrow_first, 0.62)
 
 
 # ---- Metal3, 0.6 um where width and run exceed 10 um -----------------------
