@@ -174,11 +174,11 @@ its findings came from a simulation.
      - plan arithmetic; the offset row of ``signoff run`` on the extracted
        comparator and the column's mismatch run at k = 7 of the cim_column
        issue measure the terms
-     - offset met: 13.4 mV at tt in ``signoff run`` against the limit of
-       20 mV and the design target of 15 mV, after the latch nfets and reset
-       pfets were resized (sections 2 and 4 of the StrongARM comparator
-       datasheet); 19.5 mV at ff_hot in the design run; the column's term is
-       not built yet
+     - offset met: 15.3 mV at tt in ``signoff run`` against the limit of
+       20 mV, 0.3 mV over the design target of 15 mV that the budget needs,
+       after the latch nfets, reset pfets and tail were resized (sections 2
+       and 4 of the StrongARM comparator datasheet); 20.4 mV at ff_hot in the
+       design run; the column's term is not built yet
    * - R15
      - low
      - 40 samples at tt at both common modes, each flip point from one
@@ -235,8 +235,9 @@ the first comparator and read port.
        at the cold corners before the band is fixed
      - ``python -m temsa.frontend`` floors at ss_cold and sf_cold; the run
        of 7 and 8 array cells against 15 reference cells
-     - open: floors of 1.52 and 1.53 V with the present switches; the run
-       of 7 and 8 cells is not built
+     - open: floors of 1.52 and 1.53 V with the present switches, 1.00 and
+       0.95 V with the studied bootstrapped switch; the run of 7 and 8 cells
+       is not built
    * - R20
      - medium
      - the floor is the lowest level from which every level up to VDD
@@ -274,7 +275,10 @@ the first comparator and read port.
        with the switch's resistance and the held capacitance by hand at
        ss_cold and 1.3 V (``tests/test_frontend.py``)
      - gain measured: at least 0.9 only from 1.40 to 1.58 V with the
-       present switches; bootstrapped switch not built
+       present switches; a bootstrapped switch studied on the schematic
+       holds 0.9 down to 0.93 to 1.00 V but leaves 1.8 to 3.1 mV of held
+       offset with unequal line loads (sections 8 and 9 of the StrongARM
+       comparator datasheet); not drawn
    * - R25
      - high
      - the read wordlines stay high until the switches have opened
@@ -348,8 +352,8 @@ one finding of its own (B1). The table says how the plan now handles each.
        k = 0 and k = 7 common modes and the worse is reported.
      - offset bench at both common modes in ``signoff run``, the worse of
        the two per sample
-     - done at tt; the k = 0 common mode sets the row, which is met at
-       13.4 mV
+     - done at tt; the k = 0 common mode sets most samples of the row,
+       which is met at 15.3 mV
    * - B1
      - high
      - RBL was lifted by the wordline edge through a long M7 (9.79 um). M7

@@ -56,7 +56,7 @@ is four units, two per side.
 device     W      L      use
 ========== ====== ====== =====================================================
 input      4.0    0.50   one unit of the pair, 4.0 um2 per side
-tail       1.0    0.50   clocked tail
+tail       1.5    0.50   clocked tail
 latch_n    6.0    0.30   cross-coupled nfets
 latch_p    1.5    0.30   cross-coupled pfets
 reset      2.0    0.30   precharge of DP, DN, OP and ON
@@ -93,7 +93,8 @@ the offset bench (``signoff sim ... offset --schematic --samples 40``,
 decisions every 2 ns unless stated), with the figure of the specification's
 row (the mean's magnitude plus three sigma) at each common mode. Sizes not
 named are those of the first record, which differs from the table above only
-in its latch nfets (3.0 / 0.30 um) and reset pfets (1.0 / 0.15 um).
+in its tail (1.0 / 0.50 um), latch nfets (3.0 / 0.30 um) and reset pfets
+(1.0 / 0.15 um).
 
 =================================================== ======= ========= =========
 sizing                                              samples k = 0, mV k = 7, mV
@@ -125,7 +126,7 @@ reset 3.0 / 0.3                                     40      9.4       8.1
 reset 4.0 / 0.3                                     40      9.4       8.3
 reset 2.0 / 0.3, input 5.0                          40      8.9       7.3
 reset 2.0 / 0.3, latch_n 4.0 / 0.5                  40      11.0      8.0
-reset 2.0 / 0.3, latch_n 6.0 (the record)           40      10.2      8.0
+reset 2.0 / 0.3, latch_n 6.0                        40      10.2      8.0
 =================================================== ======= ========= =========
 
 .. [1] the worse of the two common modes in each sample, as the row takes it
@@ -154,17 +155,25 @@ reset 2.0 / 0.5                                     15.4      10.2      16.7
 reset 2.0 / 0.3, input 5.0                          17.0      10.2      18.1
 reset 2.0 / 0.3, tail 0.8 / 0.5                     17.5      10.0      17.9
 reset 2.0 / 0.3, latch_n 4.0 / 0.5                  15.2      8.8       15.3
-reset 2.0 / 0.3, latch_n 6.0 (the record)           12.5      8.7       13.4
+reset 2.0 / 0.3, latch_n 6.0                        12.5      8.7       13.4
 reset 2.0 / 0.3, latch_n 6.0 / 0.4                  14.2      9.6       15.0
 reset 2.0 / 0.3, latch_n 8.0                        13.0      12.0      16.5
 reset 2.0 / 0.3, latch_n 6.0, latch_p 3.0           15.4      11.5      16.1
 reset 2.0 / 0.5, latch_n 6.0                        11.6      8.6       12.9
+reset 2.0 / 0.3, latch_n 4.0                        15.8      9.7       17.5
+reset 1.5 / 0.3, latch_n 6.0                        13.7      10.6      14.8
+reset 2.0 / 0.3, latch_n 6.0, tail 1.5 (the record) 12.6      10.7      15.3
 =================================================== ========= ========= =========
 
-The record takes the reset at 2.0 / 0.3 um rather than 2.0 / 0.5 um. The two
-differ by less than the sampling error on the extracted cell, and the shorter
-device puts 2.4 um2 of gate on CLK for the four reset pfets instead of
-4.0 um2.
+The reset is taken at 2.0 / 0.3 um rather than 2.0 / 0.5 um. The two differ
+by less than the sampling error on the extracted cell, and the shorter device
+puts 2.4 um2 of gate on CLK for the four reset pfets instead of 4.0 um2. The
+tail was widened last, from 1.0 to 1.5 um, because the larger latch and reset
+left the top of the window at fs_hot without a decision within the clock
+phase (section 8). A smaller reset or latch did not win that back: with
+reset 1.5 / 0.3 um or latch_n 4.0 um the positive runs at 1.60 and 1.61 V
+still did not decide, while the wider tail decided from 1.61 V in 1.92 ns
+(extracted, front-end run of section 8 at four levels).
 
 Wider switches raise the mean at k = 0, because the pfet's channel charge
 splits between the held node and a line of 80 fF on one side and 40 fF on the
@@ -246,27 +255,25 @@ as a design run, at ss_cold and ff_hot.
 ========= ====== ========= ========== ============== ==============
 corner    mode   mean, mV  sigma, mV  mean + 3 sigma range, mV
 ========= ====== ========= ========== ============== ==============
-tt        k = 0  +1.55     3.65       12.5           -5.3 to +10.7
-tt        k = 7  -0.10     2.86       8.7            -5.1 to +8.9
-tt        worse  +0.83     4.20       13.4           -5.3 to +10.7
-ss_cold   k = 0  +0.18     3.22       9.8            -5.8 to +8.2
-ss_cold   k = 7  +277.5    11.1       310.7 [4]_     +252 to +283
-ff_hot    k = 0  +4.05     3.43       14.4           -3.3 to +12.7
-ff_hot    k = 7  -3.30     2.92       12.1           -9.3 to +4.7
-ff_hot    worse  +0.13     6.47       19.5           -9.3 to +12.7
+tt        k = 0  +1.31     3.75       12.6           -5.4 to +10.6
+tt        k = 7  -2.41     2.77       10.7           -7.1 to +6.9
+tt        worse  -0.51     4.92       15.3           -7.1 to +10.6
+ss_cold   k = 0  -0.38     3.67       11.4           -8.0 to +8.1
+ss_cold   k = 7  +233.3    15.8       280.7          +193 to +253
+ff_hot    k = 0  +4.02     3.86       15.6           -3.3 to +12.7
+ff_hot    k = 7  -3.27     2.86       11.9           -9.3 to +4.7
+ff_hot    worse  +0.46     6.63       20.4           -9.3 to +12.7
 ========= ====== ========= ========== ============== ==============
 
-.. [4] 38 samples; in two the comparator did not set OUT before the ramp's
-   end at +300 mV, so the measurement is empty and the run gives no value
-
-At tt the row gives 13.4 mV against the limit of 20 mV and the design target
+At tt the row gives 15.3 mV against the limit of 20 mV and the design target
 of 15 mV, so it is met, and the figure is the one ``signoff run`` prints. The
-k = 0 common mode still sets it, for the reason of section 2, and the
-extracted wiring raises its sigma from 3.09 mV on the schematic to 3.65 mV.
-At ff_hot the two common modes have means of opposite sign, so the worse of
-the two in each sample spreads wider than either and the design run gives
-19.5 mV. At ss_cold and k = 7 the decisions come only far up the coarse ramp,
-because the held nodes do not reach the lines there (section 9).
+k = 0 common mode sets most samples' worse value, for the reason of section
+2. At ff_hot the two common modes have means of opposite sign, so the worse
+of the two in each sample spreads wider than either, and the design run gives
+20.4 mV, over the limit that the row holds at tt. Before the tail was widened
+the same run gave 19.5 mV. At ss_cold and k = 7 the decisions come only far
+up the coarse ramp, because the held nodes do not reach the lines there
+(section 9).
 
 The first record read 20.4 mV in ``signoff run``, unmet, with a sigma of
 6.30 mV at k = 0 against 5.37 mV on the schematic. Before the latch and
@@ -283,20 +290,21 @@ reads the line differential itself.
 
 The spread at k = 7, where the pair sets it, is compared with the pair's
 threshold mismatch by hand, 2.80 mV for two units of 4.0 / 0.50 um a side.
-The 40 extracted samples of ``signoff run`` give 2.86 mV (1.02 of it), and ``tests/test_comparator_runs.py``
+The 40 extracted samples of ``signoff run`` give 2.77 mV (0.99 of it), and ``tests/test_comparator_runs.py``
 requires 12 samples of the schematic at k = 7 to lie within 0.6 to 1.6 of
 the hand figure. The ramp itself is compared with a bisection of 12 static
 runs at the mismatch sample of seed 1 (design run, schematic, tt). Both
 start ngspice as signoff does, so they draw signoff's own sample, and
 ``tests/test_comparator_runs.py`` requires the ramp to reproduce the
 figures that ``signoff sim ... --schematic`` prints for that sample
-(+2.576 and +0.676 mV) to 1 uV. At k = 0 the ramp reads +2.58 mV against
-+3.74 mV, and at k = 7 +0.68 mV against +2.45 mV, 1.17 and 1.78 mV apart,
-past the ramp's half step of 1 mV. The test keeps both common modes, with a
-bound of 1.1 mV, as listed misses. The ramp reads low at both, by less than
-a sixth of the row's figure. The two benches differ in their history (a
-slow ramp against one forced decision and two at the level), and the cause
-was not traced. On a plain start, which drew another sample, the first
+(+4.578 and +0.6688 mV) to 1 uV. At k = 0 the ramp reads +4.58 mV against
++4.14 mV, within the test's bound of 1.1 mV. At k = 7 it reads +0.67 mV
+against +2.51 mV, 1.84 mV apart, past the ramp's half step of 1 mV, and the
+test keeps that case as a listed miss. The ramp reads low there by about an
+eighth of the row's figure. The two benches differ in their history (a slow
+ramp against one forced decision and two at the level), and the cause was
+not traced. Before the tail was widened, the same sample read 1.17 and
+1.78 mV apart, and on a plain start, which draws another sample, the first
 record gave +4.60 against +4.24 mV and +2.65 against +3.76 mV.
 
 5. Held inputs, decision time and energy
@@ -313,28 +321,31 @@ are half of vdd apart, and the charge drawn from VDD over one decision.
 ======= ===== ========= ========== ======== ============ ==========
 corner  mode  common, V switch, mV kick, mV decision, ps energy, fJ
 ======= ===== ========= ========== ======== ============ ==========
-tt      k = 0 1.772     +30.4      -419     864          269
-tt      k = 7 0.956     +0.9       -116     1573         222
-ss_cold k = 0 1.595     +14.0      -337     1264         187
-ss_cold k = 7 0.861     -60.0      -48      none         63
-ff_hot  k = 0 1.949     +43.7      -468     754          398
-ff_hot  k = 7 1.052     +9.4       -154     1147         353
+tt      k = 0 1.772     +30.3      -456     743          276
+tt      k = 7 0.956     +1.0       -133     1336         230
+ss_cold k = 0 1.595     +13.9      -370     1245         192
+ss_cold k = 7 0.861     -59.9      -55      none         70
+ff_hot  k = 0 1.949     +43.7      -500     630          405
+ff_hot  k = 7 1.052     +9.3       -184     956          353
 ======= ===== ========= ========== ======== ============ ==========
 
 The switch column is the held node less its line just before the clock, and
-the kick column the move of the held node after the clock. Both are common to
-the two sides within 1.5 mV and 5 mV, except at ss_cold and k = 7, where the
-held nodes have not reached the lines (section 9). The energy counts VDD
-only, not the drivers of CLK and SAMPLE.
+the kick column the move of the held node after the clock. The switch step is
+common to the two sides within 1.5 mV. The kick is common within 3.2 mV
+except at ff_hot and k = 0, where the decision comes 630 ps after the clock
+and the reading, 570 ps after it, already carries its kickback (16.4 mV), and
+at ss_cold and k = 7, where the held nodes have not reached the lines
+(section 9). The energy counts VDD only, not the drivers of CLK and SAMPLE.
 
-The larger latch nfets and reset pfets of the present record load OP, ON, DP
-and DN more than the first record's did. The first record took 756 ps and
-1153 ps to decide at tt (k = 0 and k = 7) and 222 fJ and 332 fJ at tt and
-ff_hot (k = 0), so the resizing for the offset row cost 14 to 40 % of decision
-time and 20 to 34 % of energy. The slowest decision, 1573 ps at tt and k = 7,
-leaves 0.7 ns of the 2.3 ns clock phase. At ff_hot the comparator alone draws
-398 fJ, twice the plan's 0.2 pJ share of the evaluation energy, which was
-already exceeded with the first record.
+The larger latch nfets and reset pfets load OP, ON, DP and DN more than the
+first record's did, and the wider tail draws more current. The first record
+took 756, 1153, 1095, 646 and 820 ps to decide in the order of the table and
+drew 222 fJ at tt and k = 0 and 332 fJ at ff_hot and k = 0. The present
+record's decisions take 0.98 to 1.17 times as long and draw 1.22 to 1.34
+times the energy. The slowest decision, 1336 ps at tt and k = 7, leaves
+0.9 ns of the 2.3 ns clock phase. At ff_hot the comparator alone draws
+405 fJ, twice the plan's 0.2 pJ share of the evaluation energy, which the
+first record also exceeded.
 
 The held-input error is compared with channel charge over the held
 capacitance. At the opening, each switch half gives half its channel charge
@@ -342,8 +353,8 @@ to the held node, holes from the pfet and electrons from the nfet, over the
 held capacitor and the two input units (8.3 fF/um2, thresholds of 0.45 V).
 At the clock, the pair's channels form from the held node, Cox W L of a side
 times the held level less the tail node and a threshold, over the held
-capacitor and that side. At tt and k = 0 the run gives +30.4 mV against
-+33.8 mV, and -419 mV against -554 mV, within the 0.6 to 1.6 that
+capacitor and that side. At tt and k = 0 the run gives +30.3 mV against
++33.8 mV, and -456 mV against -591 mV, within the 0.6 to 1.6 that
 ``tests/test_comparator_runs.py`` allows. At k = 7 the two switch halves
 nearly cancel and the hand figure loses its meaning. The decision time and the
 energy are read a second time by ngspice meas on the same run (the test
@@ -359,10 +370,10 @@ is given below at the k = 0 common mode.
 ===== ====== ======= ======= ==================================================
 pair  device peak, V at, ns  where
 ===== ====== ======= ======= ==================================================
-vgs   XBN2   2.438   1.560   ON above VDD just after the clock edge
-vgd   XBN2   2.438   1.560   the same node
-vgb   XLN2   2.438   1.560   the same node, gate of the latch nfet
-vds   XG2    2.140   1.942   OUT to G1 in the output latch
+vgs   XBN2   2.442   1.550   ON above VDD just after the clock edge
+vgd   XBN2   2.442   1.552   the same node
+vgb   XLN2   2.442   1.550   the same node, gate of the latch nfet
+vds   XG2    2.151   1.846   OUT to G1 in the output latch
 ===== ====== ======= ======= ==================================================
 
 When CLK rises, the reset pfets turn off and their channel charge and
@@ -381,17 +392,20 @@ The short-input fault (``tests/faults/short_comparator_input.patch``) draws
 XA1 at 0.15 um in the netlist and in the layout, and ``make cells layout``
 rebuilds both. Worked out by hand, the HP side then has (0.50 / 0.15 + 1) / 2
 = 2.17 times the strength of the HN side, and the square law at the pair's
-overdrive of the nominal run gives -256 mV at k = 0 and -92 mV at k = 7. A
-bisection of the schematic with nominal models at tt gives -120.6 mV and
--42.3 mV, because velocity saturation holds the short unit's current well
+overdrive of the nominal run gives -270 mV at k = 0 and -95 mV at k = 7. A
+bisection of the schematic with nominal models at tt gives -149.8 mV and
+-47.1 mV, because velocity saturation holds the short unit's current well
 under the ratio of lengths. Both lie far past the 20 mV limit, and the
 first form of the offset bench, whose ramp ended at 40 mV, read -41 mV at
 k = 0 and -39 to -41 mV at k = 7 in each of 40 samples of the schematic
 (``signoff sim`` with the patch applied). signoff refused that as a catch,
 because 40 equal values show no mismatch acting, and the coarse ramp and the
 line-differential reading of section 4 were added for it. In ``signoff run``
-the fault is caught by the offset row, which reads -120.7 mV with the patch
-against 13.4 mV without it (40 samples of the extracted comparator at tt).
+the fault is caught by the offset row, which reads -135.9 mV with the patch
+against 15.3 mV without it (40 samples of the extracted comparator at tt).
+Every sample flips within the same 30 mV step of the coarse ramp, near
+-136 mV at k = 0 and -46 mV at k = 7, so the samples read within 0.1 mV of
+each other.
 
 The removed-guard-ring fault (``tests/faults/removed_guard_ring.patch``)
 drops the ring's sides from the generator. DRC and LVS still pass with it,
@@ -435,11 +449,11 @@ are given below.
 ======== ===== ============ ============ ============== ==============
 corner   vdd   floor, sch.  floor, ext.  offset, sch.   offset, ext.
 ======== ===== ============ ============ ============== ==============
-tt       1.80  1.56 V       1.48 V       1.69 mV        3.93 mV
-ss_cold  1.62  1.52 V       1.46 V       1.65 mV        4.59 mV
+tt       1.80  1.56 V       1.49 V       1.69 mV        3.93 mV
+ss_cold  1.62  1.52 V       1.45 V       1.65 mV        4.59 mV
 ff_hot   1.98  1.58 V       none         1.77 mV        -
-sf_cold  1.62  1.53 V       1.47 V       1.72 mV        4.60 mV
-fs_hot   1.62  1.40 V       none         1.20 mV        -
+sf_cold  1.62  1.53 V       1.47 V       1.73 mV        4.59 mV
+fs_hot   1.62  1.40 V       1.32 V       1.19 mV        3.41 mV
 ======== ===== ============ ============ ============== ==============
 
 With the present CMOS switches every floor is set by the gain. Below it the
@@ -449,17 +463,15 @@ line falls and the pfet half's resistance rises. The floor target of 1.05 V
 at ss_cold and sf_cold is not met, and the held offset, 1.2 to 1.8 mV on the
 schematic and 3.4 to 4.6 mV on the extracted cell, is over the 1 mV target.
 
-The extracted cell has no floor at ff_hot and fs_hot, because it is wrong at
-the top of the window. At ff_hot it leaves OUT low on +5 mV from 1.91 to
-1.97 V, although the held differential is +8.1 mV at 1.97 V, so its own
-offset there is larger than that. At fs_hot the positive run from 1.59 to
-1.61 V does not part OP and ON within the 2.28 ns clock phase, and 1.58 V
-takes 2.27 ns. The extracted
-cell of the first record fails the same way at ff_hot, while at fs_hot it
-decided from 1.61 V in 2.25 ns and from 1.59 V in 2.08 ns (same run, six
-levels), so the larger latch nfets and reset pfets cost the top of the
-window at fs_hot its last 0.1 ns. The k = 0 level at fs_hot, 1.595 V, lies
-in that range.
+The extracted cell has no floor at ff_hot, because it is wrong at the top of
+the window. It leaves OUT low on +5 mV from 1.92 to 1.97 V, although the held
+differential is +8.1 mV at 1.97 V, so its own offset there is larger than
+that. The extracted cell of the first record fails the same way. Before the
+tail was widened, the present latch and reset also left the positive run at
+fs_hot from 1.59 to 1.61 V without a decision within the 2.28 ns clock phase,
+where the first record had decided in 2.08 to 2.25 ns. The k = 0 level at
+fs_hot, 1.595 V, lies in that range. With the 1.5 um tail the same levels
+decide in 1.80 to 1.92 ns.
 
 The gain is compared with a hand figure at one point. At ss_cold and 1.3 V
 the run gives 0.527. The switch's two halves carry 1 mV with 3.13 kOhm in a
@@ -468,13 +480,88 @@ follows the 500 ps ramp with a gain of 0.594, so the run's lag is 1.17 of
 the hand lag. ``tests/test_frontend.py`` requires 0.6 to 1.6, and reads a
 behavioural front end of set gain within 0.02.
 
-9. Open items
-=============
+9. Bootstrapped switch study
+============================
+
+A bootstrapped nfet switch was studied on the schematic as the front end of
+the plan, with the comparator of the first record (tail 1.0 / 0.50 um) and
+its held capacitors. Each line's switch (XSW, 1.5 / 0.15 um) has its gate G
+lifted with the line by a bootstrap capacitor, an nfet of 3.0 / 1.2 um in
+inversion (about 30 fF), which SAMPLE low charges to vdd between its top
+plate T and bottom plate B. When SAMPLE rises, XBL joins B to the line and
+XTG joins T to G, so G sits one capacitor voltage above the line at every
+level. When SAMPLE falls, XGD discharges G into SAMPLE and XBG grounds B.
+The switch and the devices on B sit in isolated p-wells in deep n-well, with
+their bulk on the held node or on B, and the pfets on T have their n-well on
+T, so no gate sees more than the capacitor's voltage from its bulk in steady
+state. The devices of one line are listed below, widths and lengths in um.
+
+====== ==== =========== ====================================================
+device type W / L       use
+====== ==== =========== ====================================================
+XSW    nfet 1.5 / 0.15  switch, bulk on the held node
+XCB    nfet 3.0 / 1.2   bootstrap capacitor between T and B
+XBL    nfet 0.42 / 0.15 bottom plate to the line, gate G
+XBG    nfet 0.42 / 0.15 bottom plate to VSS, two inverters after SAMPLEB
+XTC    pfet 0.42 / 0.15 top plate to VDD while G is low
+XTG    pfet 0.42 / 0.15 top plate to G, gate P
+XPF    nfet 0.42 / 0.15 holds P on B once G is up
+XPS    nfet 0.42 / 0.15 pulls P to B when SAMPLE rises
+XPR    pfet 0.42 / 0.15 lifts P to VDD while SAMPLE is low
+XGD    nfet 2.0 / 0.15  discharges G into SAMPLE, gate on VDD
+====== ==== =========== ====================================================
+
+The study ran a copy of the front-end sequence of section 8 that starts with
+SAMPLE low, so that the capacitors charge, holds the lines at vdd through
+ideal precharge switches until 0.7 ns and counts the held node in the line
+currents by a fit to the level (about 46 fF, against 73 fF by hand). The
+lines then land 5 to 25 mV above the nominal level, so the floors below can
+be up to 25 mV low. The overvoltage check and the charge were taken over the
+second of two 4 ns cycles at ff_hot. The study's deck is not kept in the
+repository, so its figures are a probe that the front-end issue must repeat
+with committed benches. The attempts are given below, the floors and gains at
+the cold corners and, for attempt B, at the other corners too.
+
+======= ================================= ============ ============ ========== ========= =======
+attempt change                            ss_cold      sf_cold      held       worst at  energy
+                                          floor, gain  floor, gain  offset     ff_hot    per
+                                                                                         cycle
+======= ================================= ============ ============ ========== ========= =======
+A       XGD 0.84 um, XTG 0.84 um, XBG on  1.05 V,      1.00 V,      2.2 to     2.85 V    0.130
+        SAMPLEB (four or five levels)     0.937        0.948        2.6 mV     (XGD vds) pJ
+B       as listed (full scan)             1.00 V,      0.95 V,      1.8 to     2.63 V    0.159
+                                          0.934        0.943        3.1 mV     (XGD vds) pJ
+C       B with G discharged by an         tt: 1.30 V,  -            3.5 mV     2.39 V    0.192
+        inverter of its own (tt, three    gain 1.06                                      pJ
+        levels)
+D       B with 80 fF on both lines        1.00 V,      0.95 V,      0.01 mV    -         -
+        (five levels)                     0.935        0.945
+======= ================================= ============ ============ ========== ========= =======
+
+Attempt B's floor is 0.93 V at tt, 0.95 V at fs_hot and under 0.99 V at
+ff_hot, with a least gain of 0.902 at fs_hot and 0.930 to 0.943 elsewhere,
+so it reaches the floor target of 1.05 V at both cold corners on the named
+devices. Under the floor the gain is still over 0.9, and the comparator does
+not decide within the clock phase at a held level near 0.95 V. Three things
+are still open. The held offset with the record's unequal line loads is 1.8
+to 3.1 mV, because the line currents keep running after the opening and RBL
+speeds up 2.1 times and REFBL 1.6 times as each switch lets go of its held
+node, and it vanishes with equal loads (attempt D). XGD sees G, still near
+the line plus vdd, against a SAMPLE that has already fallen, 2.63 V across
+its channel, so it needs a protected discharge path. The 20 ps edges at
+1.98 V lift small inner nodes 20 to 260 mV above the rail, which the
+record's own switches and buffers show in the same run (2.09 V). The energy
+column counts the switches, their drivers, the charge drawn through SAMPLE
+and the extra charge that the precharge returns to the lines, and attempt B
+adds about 0.11 pJ per cycle to the record's switches (0.048 pJ in the same
+run).
+
+10. Open items
+==============
 
 At ss_cold the comparator does not decide at the k = 7 common mode of the
-largest step (0.861 V). The present record sets OUT there only at +252 to
-+283 mV of line differential, and in two of 40 samples not within the ramp
-(section 4). Both halves of each switch are near threshold at that level.
+largest step (0.861 V). The present record sets OUT there only at +193 to
++253 mV of line differential (section 4). Both halves of each switch are near threshold at that level.
 With the first record the held nodes stayed 85 to 155 mV under the lines from
 0.86 to 1.0 V after the 1.3 ns sampling window (extracted netlist, static
 bench), and the pair, at a held level of about 0.80 V after the kick, did not
@@ -498,9 +585,16 @@ held nodes to the lines, but the pair still does not decide, so a fix needs
 both such switches and a pair that works near 0.8 V at -40 C. It is left
 open in ``signoff/pending`` under the design review (R3).
 
-The design run at ff_hot gives 19.5 mV (section 4), inside the limit of the
-offset row but above the design target of 15 mV.
+The design run at ff_hot gives 20.4 mV (section 4), over the limit that the
+offset row holds at tt, and the row itself gives 15.3 mV at tt, 0.3 mV over
+the design target that the half-step budget needs.
 
 At ff_hot, OP and ON rise to 2.44 V when the clock turns the reset pfets off,
-and 32 of the 35 devices see more than 1.98 V between two terminals at some
+and 33 of the 35 devices see more than 1.98 V between two terminals at some
 moment of the static bench (section 5).
+
+On falling lines the floor lies at 1.40 to 1.58 V on the schematic and 1.32
+to 1.49 V on the extracted cell, against the target of 1.05 V at the cold
+corners, and the extracted cell is wrong near vdd at ff_hot (section 8). The
+bootstrapped switch of section 9 reaches the floor target on the schematic
+but not the held offset or the terminal voltages, and it is not drawn.

@@ -115,7 +115,7 @@ def test_offset_sigma_against_pelgrom(tmp_path):
 # which refuses a single sample. The ramp of seed 1 must draw the same sample
 # and read it to 1 uV.
 
-SIGNOFF_SAMPLE_MV = {"k0": 2.57612, "k7": 0.676427}
+SIGNOFF_SAMPLE_MV = {"k0": 4.578, "k7": 0.6688}
 
 
 @needs_ngspice
@@ -129,17 +129,26 @@ def test_ramp_draws_signoffs_sample(tmp_path, mode):
 # The ramp reads within its half step of 1 mV, plus the bisection's own
 # resolution.
 
-@needs_ngspice
-@pytest.mark.xfail(strict=True, reason=(
-    "Listed miss: at signoff's sample of seed 1 and tt the ramp reads 2.58 mV at k = 0 and 0.68 mV "
-    "at k = 7, and a bisection of static runs 3.74 and 2.45 mV, 1.17 and 1.78 mV apart against "
-    "1.1 mV. The ramp's flip lies under the bisection's at both common modes, outside the ramp's "
-    "own bracket, which the two benches' different histories (a slow ramp against one forced "
-    "decision) may explain; this was not traced."))
-@pytest.mark.parametrize("mode", ["k0", "k7"])
-def test_ramp_against_bisection(tmp_path, mode):
+def ramp_and_bisection(tmp_path, mode):
     ramp = runs.ramp_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "ramp")
     bisected = runs.bisection_offset(RECORD, TT, mode, runs.RAMP_SEED, tmp_path / "bisection")
+    return ramp, bisected
+
+
+@needs_ngspice
+def test_ramp_against_bisection_k0(tmp_path):
+    ramp, bisected = ramp_and_bisection(tmp_path, "k0")
+    assert ramp == pytest.approx(bisected, abs=1.1e-3)
+
+
+@needs_ngspice
+@pytest.mark.xfail(strict=True, reason=(
+    "Listed miss: at signoff's sample of seed 1, tt and k = 7 the ramp reads 0.67 mV and a bisection "
+    "of static runs 2.51 mV, 1.84 mV apart against 1.1 mV. The ramp's flip lies under the "
+    "bisection's, outside the ramp's own bracket, which the two benches' different histories (a slow "
+    "ramp against one forced decision) may explain; this was not traced."))
+def test_ramp_against_bisection_k7(tmp_path):
+    ramp, bisected = ramp_and_bisection(tmp_path, "k7")
     assert ramp == pytest.approx(bisected, abs=1.1e-3)
 
 

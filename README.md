@@ -13,7 +13,7 @@ The first blocks, the 8T bitcell and its timing replica, are built for each kit 
 
 `temsa size` writes the sizing record; each committed record was written by it with seed 130, as the documents Sizing refinement on SKY130 and Sizing refinement on SG13G2 in doc/ describe. It scores the read port on a bench of whole cells (eight bitcell_8t against eight replica_8t) and on mismatch samples of the read stack. `temsa size --kit sky130 --benchmark 12` compares the persistent ngspice engine with a fresh process per evaluation, and `python -m temsa.readruns --kit sky130` repeats the read-port runs of the record for the datasheet.
 
-The column's StrongARM comparator, with its isolation switches and held capacitors, is built on SKY130 from its own record (sizing/strongarm_sky130.toml) into a netlist, the offset bench and a layout whose input pair sits in a closed substrate guard ring. `python -m temsa.guardring build/gds/sky130/strongarm.gds` is the project's own check of that ring, and `python -m temsa.comparator_runs --kit sky130` repeats the comparator's design runs for its datasheet (doc: StrongARM comparator on SKY130). `python -m temsa.overvoltage` reads a transient of a cell and reports the largest gate-source, gate-drain, gate-bulk and drain-source voltage of every device against the kit's highest corner supply; the comparator's design run applies it at ff_hot.
+The column's StrongARM comparator, with its isolation switches and held capacitors, is built on SKY130 from its own record (sizing/strongarm_sky130.toml) into a netlist, the offset bench and a layout whose input pair sits in a closed substrate guard ring. `python -m temsa.guardring build/gds/sky130/strongarm.gds` is the project's own check of that ring, and `python -m temsa.comparator_runs --kit sky130` repeats the comparator's design runs for its datasheet (doc: StrongARM comparator on SKY130). `python -m temsa.overvoltage` reads a transient of a cell and reports the largest gate-source, gate-drain, gate-bulk and drain-source voltage of every device against the kit's highest corner supply; the comparator's design run applies it at ff_hot. `python -m temsa.frontend --kit sky130` runs the comparator on falling lines, as the column presents them, and gives the held-input gain and the window floor per corner and level.
 
 `make doc` writes these outputs to doc/. The rest of the column is not built yet, and signoff/pending lists every open item.
 
