@@ -215,9 +215,10 @@ k = 7 (bisection, tt). With the mirrored net names swapped in the extracted
 netlist the same run gave +2.78 and +1.75 mV, so the layout's own asymmetry
 was about 0.4 to 0.6 mV. Most of the rest comes from equal couplings of INP
 and INN (to SAMPLEB and to the held nodes) meeting the bench's unequal lines,
-80 fF against 40 fF. The present cell reads +2.72 mV at k = 0 and +0.90 mV
-at k = 7 on the offset bench with nominal models, in the ramp's 2 mV steps.
-The bisection and the swapped run were not repeated for it.
+80 fF against 40 fF. The present cell reads +0.65 mV at k = 0 and -3.11 mV
+at k = 7 on the offset bench with nominal models, in the ramp's 2 mV steps,
+against +0.59 and +1.05 mV by bisection on the schematic (section 5). The
+bisection and the swapped run were not repeated for it.
 
 4. Offset
 =========
