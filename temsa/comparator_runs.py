@@ -407,12 +407,12 @@ def design_runs(kit_name, folder, jobs=6):
             stress = max(report.devices, key=lambda item: pair_peak(item, pair).value)
             peak = pair_peak(stress, pair)
             rows.append([mode, f"v{pair}", stress.device.name, f"{peak.value:.3f}",
-                         f"{peak.time * 1e9:.3f}", "above" if report.above(stress) else "within"])
+                         f"{peak.time * 1e9:.3f}",
+                         "above" if peak.value > report.limit + overvoltage.TOLERANCE else "within"])
     blocks.append(f"Largest terminal voltage of any device at {STRESS_CORNER}, static bench with no "
                   f"differential, every node over its three decisions, against {limit:g} V\n"
                   + _table(["mode", "pair", "device", "peak V", "at ns", "limit"], rows))
     return "\n\n".join(blocks) + "\n"
-
 
 
 def main(argv=None):
