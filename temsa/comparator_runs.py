@@ -300,6 +300,20 @@ def pair_peak(stress, pair):
     return next(peak for peak in stress.peaks if peak.pair == pair)
 
 
+def stress_rows(reports):
+    """Table rows of the device with the largest peak of each terminal pair,
+    per common mode, each marked against the report's limit."""
+    rows = []
+    for mode, report in reports.items():
+        for pair, _, _ in overvoltage.PAIRS:
+            stress = max(report.devices, key=lambda item: pair_peak(item, pair).value)
+            peak = pair_peak(stress, pair)
+            rows.append([mode, f"v{pair}", stress.device.name, f"{peak.value:.3f}",
+                         f"{peak.time * 1e9:.3f}",
+                         "above" if peak.value > report.limit + overvoltage.TOLERANCE else "within"])
+    return rows
+
+
 # ---- Datasheet runs --------------------------------------------------------
 
 DATASHEET_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -401,14 +415,7 @@ def design_runs(kit_name, folder, jobs=6):
         reports = dict(zip(COMMON_MODES, pool.map(
             lambda mode: overvoltage_run(record, stress_corner, mode, folder / f"stress_{mode}", limit),
             COMMON_MODES)))
-    rows = []
-    for mode, report in reports.items():
-        for pair, _, _ in overvoltage.PAIRS:
-            stress = max(report.devices, key=lambda item: pair_peak(item, pair).value)
-            peak = pair_peak(stress, pair)
-            rows.append([mode, f"v{pair}", stress.device.name, f"{peak.value:.3f}",
-                         f"{peak.time * 1e9:.3f}",
-                         "above" if peak.value > report.limit + overvoltage.TOLERANCE else "within"])
+    rows = stress_rows(reports)
     blocks.append(f"Largest terminal voltage of any device at {STRESS_CORNER}, static bench with no "
                   f"differential, every node over its three decisions, against {limit:g} V\n"
                   + _table(["mode", "pair", "device", "peak V", "at ns", "limit"], rows))

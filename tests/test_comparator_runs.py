@@ -10,6 +10,7 @@ import pytest
 
 from temsa import comparator
 from temsa import comparator_runs as runs
+from temsa import overvoltage
 from temsa.devices import find_corner, load_corners
 
 RECORD = comparator.load_kit("sky130")
@@ -164,3 +165,18 @@ def test_overvoltage_run_against_hand(tmp_path):
     assert len(stresses) == 35
     for name in ("XR1", "XR2", "XR3", "XR4", "XT"):
         assert runs.pair_peak(stresses[name], "gs").value == pytest.approx(corner.vdd, abs=1e-3)
+
+
+def stress(name, gs, ds):
+    device = overvoltage.Device(name, "sky130_fd_pr__nfet_01v8", "d", "g", "s", "b", 1)
+    peaks = (overvoltage.Peak("gs", gs, 1e-9), overvoltage.Peak("gd", 0.5, 0.0),
+             overvoltage.Peak("gb", 0.5, 0.0), overvoltage.Peak("ds", ds, 2e-9))
+    return overvoltage.DeviceStress(device, peaks)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_rows_take_each_pairs_worst_device(order):
+    devices = (stress("XA", 2.0, 1.0), stress("XB", 1.5, 1.97))[::order]
+    rows = {row[1]: row for row in runs.stress_rows({"k0": overvoltage.Report(1.98, devices)})}
+    assert rows["vgs"][2:] == ["XA", "2.000", "1.000", "above"]
+    assert rows["vds"][2:] == ["XB", "1.970", "2.000", "within"]
