@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from temsa import comparator
+from temsa.comparator_runs import HELD_SIDE_LOAD as LINE_LOAD
+from temsa.comparator_runs import INSTANCE, held_capacitance
 from temsa.devices import DeviceError, find_corner, load_corners
 from temsa.first_order import _table
 from temsa.kits import KitError
@@ -37,13 +39,8 @@ LEVEL_STEP   = 0.01        # V
 LOWEST       = 0.5         # of vdd, the last level scanned
 TRIMS        = 4
 GAIN_FLOOR   = 0.9
-LINE_LOAD    = {"inp": 80e-15, "inn": 40e-15}   # REFBL and RBL
-INSTANCE     = "xdut inp inn sample clk out outb vdd 0 strongarm"
 FIGURES      = ("linep", "linen", "heldp", "heldn", "out", "parted")
 SIGNS        = {"p": 1, "n": -1}
-
-# Hand values for the held capacitance and the switch's resistance
-COX   = 8.3e-3             # F/m2
 
 
 class FrontEndError(RuntimeError):
@@ -67,12 +64,6 @@ def levels(vdd, step=LEVEL_STEP, lowest=LOWEST):
     """Levels from one step under vdd down to lowest times vdd, V."""
     count = int(math.floor((vdd * (1 - lowest)) / step + 1e-9))
     return [round(vdd - index * step, 6) for index in range(1, count + 1)]
-
-
-def held_capacitance(record):
-    """F, the hold device and the pair's gate on one side, both inverted."""
-    gate = [record.devices[name] for name in ("hold", "input", "input")]
-    return sum(COX * device.w * device.l * 1e-12 for device in gate)
 
 
 # ---- Deck ------------------------------------------------------------------
