@@ -50,10 +50,11 @@ would not hold, and low where only run time is at stake.
        comparator's design run at ss_cold and ff_hot takes its k = 7 common
        mode at vdd less 7.5 steps of vdd / 16 (section 4 of the StrongARM
        comparator datasheet)
-     - engine part done; open: at ss_cold the comparator does not decide at
-       that common mode (0.861 V), and decides only from about 1.0 V, with
-       its held inputs 85 to 155 mV under the lines, because both halves of
-       each switch are near threshold there; column not built
+     - engine part done; open: at ss_cold, sf_cold and fs_hot the
+       comparator does not decide at that common mode; at ss_cold (0.861 V)
+       it decides only from about 1.0 V, with its held inputs 85 to 155 mV
+       under the lines, because both halves of each switch are near
+       threshold there; column not built
    * - R4
      - medium
      - loop under 15 % of the window at ff_hot, M7 100 mV over threshold at

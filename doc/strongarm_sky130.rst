@@ -240,7 +240,9 @@ never sets OUT leaves the measurement empty, which fails the run. One run of the
 transient at each common mode, and prints offset_k0_mv, offset_k7_mv and the
 worse of the two as offset_mv. The common mode of k = 0 is vdd less half the
 least step (the detector's swing over sixteen), 0.984 vdd, and that of k = 7
-is vdd less 7.5 steps of the largest step (vdd / 16), 0.531 vdd.
+is vdd less 7.5 steps of the largest step (vdd / 16), 0.531 vdd. At
+0.531 vdd the comparator does not decide within the clock phase at ss_cold,
+sf_cold and fs_hot, so the offset bench fails there.
 
 ``tests/test_offset_bench.py`` runs the bench on a behavioural comparator
 with set offsets. It reads them within 1 mV on the fine ramp and within
@@ -343,10 +345,12 @@ first record's did, and the wider tail draws more current. The first record
 took 756, 1153, 1095, 646 and 820 ps to decide in the order of the table and
 drew 222 fJ at tt and k = 0 and 332 fJ at ff_hot and k = 0. The present
 record's decisions take 0.98 to 1.17 times as long and draw 1.22 to 1.34
-times the energy. The slowest decision, 1336 ps at tt and k = 7, leaves
-0.9 ns of the 2.3 ns clock phase. At ff_hot the comparator alone draws
-405 fJ, twice the plan's 0.2 pJ share of the evaluation energy, which the
-first record also exceeded.
+times the energy. Of the corners in the table (tt, ss_cold and ff_hot), the
+slowest decision, 1336 ps at tt and k = 7, leaves 0.9 ns of the 2.3 ns clock
+phase. The run does not cover sf_cold and fs_hot, where at k = 7 the
+comparator does not decide within the clock phase. At ff_hot the comparator
+alone draws 405 fJ, twice the plan's 0.2 pJ share of the evaluation energy,
+which the first record also exceeded.
 
 The held-input error is compared with channel charge over the held
 capacitance. At the opening, each switch half gives half its channel charge
@@ -560,9 +564,11 @@ run).
 10. Open items
 ==============
 
-At ss_cold the comparator does not decide at the k = 7 common mode of the
-largest step (0.861 V). The present record sets OUT there only at +193 to
-+253 mV of line differential (section 4). Both halves of each switch are near threshold at that level.
+At ss_cold, sf_cold and fs_hot the comparator does not decide within the
+clock phase at the k = 7 common mode of the largest step (0.531 vdd, 0.861 V
+at ss_cold). At ss_cold the present record sets OUT only at +193 to +253 mV
+of line differential (section 4), and both halves of each switch are near
+threshold at that level.
 With the first record the held nodes stayed 85 to 155 mV under the lines from
 0.86 to 1.0 V after the 1.3 ns sampling window (extracted netlist, static
 bench), and the pair, at a held level of about 0.80 V after the kick, did not
